@@ -6,7 +6,7 @@ WORDS = 16
 BITS = 16
 OUT = Path(__file__).resolve().parent.parent / "benches" / "retention.sp"
 BUTTERFLY = "retention_butterfly.txt"
-STEP_V = 0.002
+STEP_V = 0.005
 GUESS_V = 0.3
 
 
@@ -23,9 +23,8 @@ def main():
     columns = [f"Xc{bit} {grounded} 0 0 rdo{bit} vdd 0 vssa 0 blerf8_column" for bit in range(BITS)]
     nodesets = []
     for bit in range(BITS):
-        pairs = [f"v(xc{bit}.x{word}.q)={level(stored(word, bit))} v(xc{bit}.x{word}.qb)={level(1 - stored(word, bit))}"
-                 for word in range(WORDS)]
-        nodesets.append(".nodeset " + " ".join(pairs))
+        high = [f"v(xc{bit}.x{word}.{'q' if stored(word, bit) else 'qb'})={{vdd}}" for word in range(WORDS)]
+        nodesets.append(".ic " + " ".join(high))
     saves = " ".join(f"v(xc{bit}.x{word}.q)" for bit in range(BITS) for word in range(WORDS))
     lines = [
         "* blerf8 retention margin in sleep",
@@ -48,7 +47,12 @@ def main():
         *columns,
         "Xfoot biason vdd vssa 0 blerf8_footer",
         "",
-        "* Checkerboard, low nodes guessed at the raised rail",
+        "* Allow a long plain Newton run for the operating point",
+        "* At slow and cold VSSA carries picoamperes, and the stepping fallbacks lose the checkerboard.",
+        ".option itl1=1000 klu",
+        "",
+        "* Hold each cell's high node during the bias solution, so the checkerboard survives it",
+        "* The low nodes and VSSA are left to settle at their own level.",
         f".nodeset v(vssa)={GUESS_V}",
         *nodesets,
         "",
@@ -58,13 +62,13 @@ def main():
         "Xhalfa outa vin 0 0 vdd rail 0 blerf8_bitcell_half",
         "Xhalfb outb vin 0 0 vdd rail 0 blerf8_bitcell_half",
         "",
-        f".save v(vdd) v(vssa) v(vin) v(outa) v(outb) {saves}",
+        f".save i(vsupply) v(vdd) v(vssa) v(vin) v(outa) v(outb) {saves}",
         "",
         ".control",
         "let sentinel = -1",
         "",
         "* Settle the sleeping array and confirm it stays put",
-        "tran 0.1n 20n",
+        "tran 1n 20n",
         "let top = sentinel",
         "let vssa_start = sentinel",
         "let vssa_end = sentinel",
@@ -75,10 +79,18 @@ def main():
         "  echo \"Error: retention bench rail measure missing\"",
         "  quit 1",
         "end",
+        "let supply = sentinel",
+        "meas tran supply avg i(vsupply) from=10n to=20n",
+        "if supply = sentinel",
+        "  echo \"Error: retention bench current measure missing\"",
+        "  quit 1",
+        "end",
         "let vssa_mv = vssa_end * 1000",
+        "let array_idd_ua = -supply * 1e6",
         "let drift_mv = abs(vssa_end - vssa_start) * 1000",
         "echo \"vssa_mv = $&vssa_mv\"",
         "echo \"vssa_drift_mv = $&drift_mv\"",
+        "echo \"array_idd_ua = $&array_idd_ua\"",
         "",
         "* Count cells that lost the checkerboard",
         "let lost = 0",

@@ -32,7 +32,7 @@ Xwrdo rdo 0 cparasitic c=2f
 * Start with the cell under test at 0 and the rest of the column at 1
 .ic v(xcol.x3.q)=0 v(xcol.x3.qb)={vdd} v(xcol.x0.q)={vdd} v(xcol.x0.qb)=0 v(xcol.x1.q)={vdd} v(xcol.x1.qb)=0 v(xcol.x2.q)={vdd} v(xcol.x2.qb)=0 v(xcol.x4.q)={vdd} v(xcol.x4.qb)=0 v(xcol.x5.q)={vdd} v(xcol.x5.qb)=0 v(xcol.x6.q)={vdd} v(xcol.x6.qb)=0 v(xcol.x7.q)={vdd} v(xcol.x7.qb)=0 v(xcol.x8.q)={vdd} v(xcol.x8.qb)=0 v(xcol.x9.q)={vdd} v(xcol.x9.qb)=0 v(xcol.x10.q)={vdd} v(xcol.x10.qb)=0 v(xcol.x11.q)={vdd} v(xcol.x11.qb)=0 v(xcol.x12.q)={vdd} v(xcol.x12.qb)=0 v(xcol.x13.q)={vdd} v(xcol.x13.qb)=0 v(xcol.x14.q)={vdd} v(xcol.x14.qb)=0 v(xcol.x15.q)={vdd} v(xcol.x15.qb)=0
 
-.save v(vdd) v(rdo) v(xcol.x3.q) v(xcol.x3.qb) v(xcol.rbl) v(vssa)
+.save v(vdd) v(rwl3) v(rdo) v(xcol.x3.q) v(xcol.x3.qb) v(xcol.rbl) v(vssa)
 .tran 10p 43n
 
 .control
@@ -72,9 +72,25 @@ if r0 > half
 end
 echo "column_errors = $&errors"
 
-* Report the read bitline low level and the array rail
-meas tran rbl_low min v(xcol.rbl) from=17n to=22n
+* Time the read of a 1 from RWL to RDO
+let rwl_up = sentinel
+let rdo_up = sentinel
+meas tran rwl_up when v(rwl3)=$&half rise=1 from=16n
+meas tran rdo_up when v(rdo)=$&half rise=1 from=16n
+if rwl_up = sentinel or rdo_up = sentinel
+  echo "Error: column bench read timing missing"
+  quit 1
+end
+let sense_ns = (rdo_up - rwl_up) * 1e9
+echo "sense_ns = $&sense_ns"
+
+* Report the array rail
+let vssa_peak = sentinel
 meas tran vssa_peak max v(vssa) from=2n to=43n
+if vssa_peak = sentinel
+  echo "Error: column bench rail measure missing"
+  quit 1
+end
 let vssa_mv = vssa_peak * 1000
 echo "vssa_peak_mv = $&vssa_mv"
 .endc

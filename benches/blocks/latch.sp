@@ -151,10 +151,10 @@ while polarity < 2
         let early_ok = abs(q_end - end_level) lt 0.1 * rail
       end
       if criterion = 1
-        let early_ok = (old_peak lt 0.1 * vdd) and (new_peak gt 0.9 * vdd)
+        let early_ok = (old_peak lt 0.1 * rail) and (new_peak gt 0.9 * rail)
       end
       if criterion = 2
-        let early_ok = not ((glitch lt 0.1 * vdd) and (new_peak lt 0.1 * vdd))
+        let early_ok = not ((glitch lt 0.1 * rail) and (new_peak lt 0.1 * rail))
       end
       if step = 0 and not early_ok
         echo "Error: criterion $&criterion fails at the early end of the window"

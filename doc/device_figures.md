@@ -1,0 +1,46 @@
+# Device figures and the sleep budget
+
+The sizes in `cells/` start from these measured figures. They come from `make leakage`, which runs `benches/device_leakage.sp` and `benches/cell_leakage.sp` through `scripts/run_deck.py` with the kit's corner sections (run of 2026-12-25).
+
+## Transistors
+
+Each device is 10 um wide, and the figure is per um of width.
+
+| Figure | sg13_lv_nmos | sg13_lv_pmos | Corner |
+|---|---|---|---|
+| Off current, L = 0.13 um | 12.6 nA/um | 11.1 nA/um | ff, 1.32 V, 125 C |
+| Off current, L = 0.5 um | 80.6 nA/um | 1.21 nA/um | ff, 1.32 V, 125 C |
+| On current, L = 0.13 um | 407 uA/um | 175 uA/um | ss, 1.08 V, -40 C |
+| On current, L = 0.13 um | 344 uA/um | 152 uA/um | ss, 1.08 V, 125 C |
+| On current, L = 0.13 um | 479 uA/um | 203 uA/um | tt, 1.2 V, 27 C |
+| Off current, L = 0.13 um | 0.063 nA/um | 0.035 nA/um | tt, 1.2 V, 27 C |
+
+Note that a longer channel leaks more on the nmos, because its halo implant gives a reverse short-channel effect, and ten times less on the pmos. Long channels are therefore used only on PMOS devices that must leak little (the header and the cell pull-ups), and leaky NMOS paths are kept at the minimum length or stacked.
+
+## Kit cells
+
+Supply current of one cell in its sleep state at ff, 1.32 V, 125 C.
+
+| Cell | State | Leakage |
+|---|---|---|
+| sg13g2_dfrbp_1 | Q = 1 | 101 nA |
+| sg13g2_dfrbpq_1 | Q = 0 | 67 nA |
+| sg13g2_and2_2 | inputs 0 | 32 nA |
+| sg13g2_and2_1 | inputs 0 | 16 nA |
+| sg13g2_inv_1 | input 0 | 5 nA |
+
+## Sleep budget at ff, 1.32 V, 125 C
+
+The plan's lines were scaled from the slow Liberty. Split again from the figures above, with the sequencer measured on transistors in `benches/blocks/sequencer.sp`:
+
+| Part | Estimate | Basis |
+|---|---|---|
+| Header, off | 0.36 uA | 300 um of pmos at L = 0.5 um |
+| 256 cell pull-ups with the source raised | 0.3 uA | 0.15 um at L = 0.2 um, 256 of them, less drain bias |
+| Access devices into the floating write bitlines, read stacks | 0.2 uA | bitlines settle where their leakage balances |
+| Sequencer, 7 flip-flops and logic | 0.72 uA | measured |
+| 16 RD clamp gates (sg13g2_and2_2) | 0.54 uA | measured |
+| Gate drivers, wordline and read-latch clamps | 0.1 uA | |
+| Total | 2.2 uA | against the limit of 3.0 uA |
+
+The measured whole-macro figure is in the README's results table. The stretch of 1.5 uA is not within reach with kit flip-flops, since the sequencer and its clamp gates alone draw 1.26 uA.
