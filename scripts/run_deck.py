@@ -78,6 +78,11 @@ def main():
     body = deck.read_text().replace("$ROOT", str(ROOT))
     title, _, rest = body.partition("\n")
     stdcells = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    # Repeat the corner's vdd after the deck's own default, since the last .param wins
+    corner_vdd = args.vdd if args.vdd is not None else table[args.corner]["vdd"]
+    control = re.search(r"(?im)^\.control\b", rest) or re.search(r"(?im)^\.end\b", rest)
+    cut = control.start() if control else len(rest)
+    rest = f"{rest[:cut]}.param vdd={corner_vdd}\n{rest[cut:]}"
     text = f"{title}\n{header(table[args.corner], args.seed, args.temp, args.vdd)}.include {stdcells}\n{rest}"
     run = folder / f"{deck.stem}.sp"
     run.write_text(text)

@@ -8,10 +8,10 @@ Each device is 10 um wide, and the figure is per um of width.
 
 | Figure | sg13_lv_nmos | sg13_lv_pmos | Corner |
 |---|---|---|---|
-| Off current, L = 0.13 um | 12.6 nA/um | 11.1 nA/um | ff, 1.32 V, 125 C |
-| Off current, L = 0.5 um | 80.6 nA/um | 1.21 nA/um | ff, 1.32 V, 125 C |
-| On current, L = 0.13 um | 407 uA/um | 175 uA/um | ss, 1.08 V, -40 C |
-| On current, L = 0.13 um | 344 uA/um | 152 uA/um | ss, 1.08 V, 125 C |
+| Off current, L = 0.13 um | 13.4 nA/um | 12.1 nA/um | ff, 1.32 V, 125 C |
+| Off current, L = 0.5 um | 84.5 nA/um | 1.23 nA/um | ff, 1.32 V, 125 C |
+| On current, L = 0.13 um | 296 uA/um | 123 uA/um | ss, 1.08 V, -40 C |
+| On current, L = 0.13 um | 264 uA/um | 113 uA/um | ss, 1.08 V, 125 C |
 | On current, L = 0.13 um | 479 uA/um | 203 uA/um | tt, 1.2 V, 27 C |
 | Off current, L = 0.13 um | 0.063 nA/um | 0.035 nA/um | tt, 1.2 V, 27 C |
 
@@ -23,10 +23,10 @@ Supply current of one cell in its sleep state at ff, 1.32 V, 125 C.
 
 | Cell | State | Leakage |
 |---|---|---|
-| sg13g2_dfrbp_1 | Q = 1 | 101 nA |
-| sg13g2_dfrbpq_1 | Q = 0 | 67 nA |
-| sg13g2_and2_2 | inputs 0 | 32 nA |
-| sg13g2_and2_1 | inputs 0 | 16 nA |
+| sg13g2_dfrbp_1 | Q = 1 | 109 nA |
+| sg13g2_dfrbpq_1 | Q = 0 | 101 nA |
+| sg13g2_and2_2 | inputs 0 | 35 nA |
+| sg13g2_and2_1 | inputs 0 | 18 nA |
 | sg13g2_inv_1 | input 0 | 5 nA |
 
 ## Sleep budget at ff, 1.32 V, 125 C

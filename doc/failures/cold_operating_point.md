@@ -1,0 +1,11 @@
+# No sleep operating point at ss, 1.08 V, -40 C
+
+The wake and sleep benches start from the asleep macro's operating point, and the retention bench from the asleep array's. At ss, 1.08 V, -40 C ngspice finds no operating point for the wake and sleep benches, nor for the retention bench once a mismatch seed is set. Newton iteration, dynamic and true gmin stepping and source stepping all fail, the node voltages end as NaN, and the transient fallback stops with "Timestep too small" at the supply node. The same benches converge at tt, ff, sf and fs, and the retention bench converges at ss without a seed (VSSA 299.6 mV) and with a seed when the array is cut to 8 columns (VSSA 290.9 mV).
+
+These attempts were recorded, each at ss, 1.08 V, -40 C, in run folders outside the project:
+
+1. A longer Newton run (`itl1=1000`), with and without KLU, with `.nodeset` on both storage nodes of every cell and on VSSA. It failed with every seed tried.
+2. `.ic` on each cell's high node and on every flip-flop's holding node, which holds them through the bias solution, with VSSA forced as well, and then with `gminsteps=200`, `srcsteps=200 noopiter`, `gmin=1e-13` and `rshunt=1e15`. Each failed, also with VSSA held at 0.3 V, so VSSA's picoampere balance is not the cause.
+3. Continuation in temperature (`dc temp 25 -40 -5`) converged down to -25 C (VSSA 242 mV there) and failed at -30 C. A transient started with `uic` from the same initial conditions stopped at its first time point, and ngspice's transient operating point (`optran`) converged but ignored the initial conditions, so the flip-flops and half of the cells lost their state.
+
+The rows that need this state at ss (wake_up, wake_first_read, the two own wake rows, sleep_current and retention_snm) are listed in `signoff/pending` with this reason. The whole-macro bench, which powers up, sleeps and wakes in one transient, passes at ss.
