@@ -33,6 +33,9 @@ class Program:
         return len(self.edges) - 1
 
     def access(self, write=None, read=None, pd=0):
+        for word, data in filter(None, (write, read)):
+            if not 0 <= word < 16 or not 0 <= data < 1 << 16:
+                raise ValueError(f"word {word} or data {data:#x} is outside the macro")
         inputs = {"PD": pd}
         if write is not None:
             word, data = write
