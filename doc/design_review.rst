@@ -29,7 +29,7 @@ First review
      - PD and RE rise together at edge n. The read was accepted, but a clamp acting right after edge n returned 0.
      - serious
      - The RD clamp and the read-latch pull-downs act at n+1.
-     - The wake bench reads on the entry edge and checks RD before n+1 (figure ``wake.entry_read_bits_correct``). The sequencer bench checks the clamp's edge. Covered.
+     - The wake bench reads on the entry edge and checks RD before n+1 (own row wake_entry_read), and the sequencer bench checks the clamp's edge. Covered, except the wake bench at ss (see DR6).
    * - DR4
      - Reading and rewriting the same word in one cycle flips the cell before RBL reaches the sense trip, so about half the bits fail at fast corners.
      - serious
@@ -44,7 +44,7 @@ First review
      - At ss, 1.08 V, -40 C VSSA rises by under 20 mV in 1 us, so a bench that sleeps for 1 us never sees the settled VSSA, and a weak bypass or a slow VDDP ramp passes.
      - serious
      - The wake and sleep benches start from the settled sleep state of their corner and print VSSA and VDDP when PD falls.
-     - Wake and sleep benches, every corner. Covered.
+     - Wake and sleep benches at every corner. Covered at tt, ff, sf and fs. At ss, 1.08 V, -40 C ngspice finds no asleep operating point, so that corner is open and listed in ``signoff/pending``.
    * - DR7
      - RD shows the previous value for up to 1.3 ns at the start of a read of a bit that discharges RBL twice in a row.
      - minor
@@ -59,7 +59,7 @@ First review
      - A write ignored at m+1 could leave a runt pulse on its WWL while wordline_enable rises.
      - minor
      - The decoders take wordline_enable through the 27th input latch.
-     - The wake bench writes at m+1 and reads the word back unchanged (figure ``wake.ignored_write_bits_correct``). Covered.
+     - The wake bench writes at m+1 and reads the word back unchanged (own row wake_ignored_write). Covered, except at ss (see DR6).
    * - DR10
      - CLK stopped after n+1 leaves the header on, and VDD rising with CLK stopped leaves random state.
      - minor
@@ -69,7 +69,7 @@ First review
      - Asleep, the read-latch outputs sit between the rails and a synthesised clamp gate draws crowbar current in 16 bits.
      - minor
      - The clamp gates are instantiated kit AND cells with the clamp on the input at VSS, and a VDD-gated NMOS holds each read-latch output at 0.
-     - Sleep bench, ``idd_ua`` at every corner. Covered.
+     - Sleep bench, ``idd_ua`` at every corner. Covered, except at ss (see DR6).
    * - DR12
      - The sleep budget left out the sequencer's leakage and the bench's driver cells.
      - minor
@@ -107,7 +107,7 @@ Second review
      - With a checkerboard, a write decoder gate wired to the wrong predecode line, or two swapped data bits of equal value, still passes all 512 bits.
      - serious
      - At typical the macro is also written with a walking one (word i holds only bit i) and read back.
-     - The addressing bench at typical. Status in the README.
+     - The address bench at typical (own row macro_addressing), 256 of 256 bits in the sign-off run. Covered.
    * - R4
      - The model and the macro disagreed on writes around power-down: the write at edge n completes, and writes at m and m+1 are ignored.
      - serious

@@ -48,6 +48,19 @@ class Program:
             self.checks.append((index, word, expected))
         return index
 
+    @classmethod
+    def powered_up(cls):
+        """A program that holds PD high for four edges after the supply ramp, then wakes."""
+        program = cls()
+        for _ in range(4):
+            program.edge(PD=1)
+        program.wake_edges()
+        return program
+
+    def wake_edges(self):
+        self.edge(PD=0)
+        self.edge(PD=0)
+
     def sleep(self):
         """PD high for three edges, CLK stopped for the sleep, two edges to restart, then PD low and READY."""
         for _ in range(3):
@@ -111,7 +124,7 @@ def sources(program):
 
 
 def harness(title, program, ramp):
-    supply = "PWL(0 0 0.5n 0 2.5n {vdd})" if ramp else "DC {vdd}"
+    supply = "PWL(0 0 0.5n 0 8.5n {vdd})" if ramp else "DC {vdd}"
     pins = ("clk " + " ".join(f"wa{i}" for i in range(4)) + " " + " ".join(f"wd{i}" for i in range(16)) + " we "
             + " ".join(f"ra{i}" for i in range(4)) + " re pd " + " ".join(f"rd{i}" for i in range(16)) + " ready vdd_pin 0")
     lines = [
@@ -161,12 +174,28 @@ def check_lines(program):
     return lines
 
 
+def read_back(program):
+    """The control block that runs the program and counts the correct bits of its reads."""
+    end = program.end()
+    return [
+        "",
+        ".control",
+        f"tran {STEP_NS}n {end:.1f}n 0 {MAX_STEP_NS}n",
+        "linearize",
+        *check_lines(program),
+        f"if length(v(rd0)) lt {round(end / STEP_NS)}",
+        "  echo \"Error: the run ended early\"",
+        "end",
+        f"echo \"bits_checked = {16 * len(program.checks)}\"",
+        "echo \"bits_correct = $&bits\"",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
 def macro():
-    program = Program()
-    for _ in range(4):
-        program.edge(PD=1)
-    program.edge(PD=0)
-    program.edge(PD=0)
+    program = Program.powered_up()
 
     # Write the checkerboard
     for word in range(16):
@@ -185,32 +214,11 @@ def macro():
         program.access(read=(word, CHECKERBOARD[word] ^ 0xFFFF))
     program.edge(PD=0)
 
-    lines = harness("Whole macro write, sleep and read back", program, ramp=True)
-    end = program.end()
-    lines += [
-        "",
-        ".control",
-        f"tran {STEP_NS}n {end:.1f}n 0 {MAX_STEP_NS}n",
-        "linearize",
-        *check_lines(program),
-        f"if length(v(rd0)) lt {round(end / STEP_NS)}",
-        "  echo \"Error: the run ended early\"",
-        "end",
-        "echo \"bits_checked = " + str(16 * len(program.checks)) + "\"",
-        "echo \"bits_correct = $&bits\"",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return lines
+    return harness("Whole macro write, sleep and read back", program, ramp=True) + read_back(program)
 
 
 def address():
-    program = Program()
-    for _ in range(4):
-        program.edge(PD=1)
-    program.edge(PD=0)
-    program.edge(PD=0)
+    program = Program.powered_up()
 
     # Write a walking one, then read every word
     for word in range(16):
@@ -219,23 +227,7 @@ def address():
         program.access(read=(word, 1 << word))
     program.edge(PD=0)
 
-    lines = harness("Whole macro addressing with a walking one", program, ramp=True)
-    end = program.end()
-    lines += [
-        "",
-        ".control",
-        f"tran {STEP_NS}n {end:.1f}n 0 {MAX_STEP_NS}n",
-        "linearize",
-        *check_lines(program),
-        f"if length(v(rd0)) lt {round(end / STEP_NS)}",
-        "  echo \"Error: the run ended early\"",
-        "end",
-        "echo \"bits_correct = $&bits\"",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return lines
+    return harness("Whole macro addressing with a walking one", program, ramp=True) + read_back(program)
 
 
 SEQUENCER_NETLIST = ROOT / "build" / "blerf8_sequencer.spice"
@@ -359,11 +351,7 @@ def sleep():
 
 
 def power():
-    program = Program()
-    for _ in range(4):
-        program.edge(PD=1)
-    program.edge(PD=0)
-    program.edge(PD=0)
+    program = Program.powered_up()
 
     # Run random reads and writes of different words
     generator = random.Random(POWER_PATTERN_SEED)

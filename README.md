@@ -32,7 +32,34 @@ The array and the sequencer run from VDD. The clock block, latches, decoders, dr
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (SPICE netlists with estimated wire loads, no extracted layout yet) and from the sign-off run of 2026-12-25 (`signoff run signoff/blerf8.toml`, values in `build/signoff/blerf8/spec/values.csv`). Corners are tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C and fs 1.08 V 125 C. The full status of every row is in `signoff/pending` and in the verdict of the sign-off run.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| read_access (bench read) | at most 4.0 ns | 1.80 ns | ss, -40 C | met at every corner and both temperatures (stretch 3.0 ns met) |
+| write_time (bench write, 30 samples) | at most 2.0 ns | 0.179 ns | ss | met at every corner |
+| retention_snm (bench retention, 30 samples) | at least 60 mV | 280 mV | sf | met at tt, ff, sf, fs; at ss 28 of 30 samples find no asleep operating point (pending) |
+| macro_typical (bench macro) | 512 bits | 512 bits | tt | met |
+| macro (bench macro) | 512 bits | 512 bits | tt, ff, sf, fs | met at tt, ff, sf and fs; see the note on ss below |
+| wake_up (bench wake) | at most 25 ns | 20.33 ns | fs | met at tt, ff, sf, fs; no asleep operating point at ss (pending) |
+| wake_first_read (bench wake) | 16 bits | 16 bits | every corner run | met at tt, ff, sf, fs; ss pending as above |
+| sleep_current (bench sleep) | at most 3.0 uA | 2.34 uA | ff | met at tt, ff, sf, fs (stretch 1.5 uA missed); ss pending as above |
+| supply_power (bench power) | at most 400 uW | 212 uW | tt | met |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | RTL and gate level in Icarus | met |
+| macro_addressing, own row (bench address) | 256 bits | 256 bits | tt | met |
+| wake_entry_read, wake_ignored_write, own rows | 16 bits each | 16 and 16 | tt, ff, sf, fs | met; ss pending as above |
+| model_read_agreement | at most 15% | not built | | pending |
+| flow_slack_slow, flow_slack_fast, flow_violations | slack at least 0, no violations | not built | | pending |
+
+In that sign-off run the macro bench stopped at ss in the first 1.45 ns of its power-up ramp (`doc/failures/macro_power_up_ramp.md`). The ramp is now 8 ns long. MACRO_SS_NOTE
+
+Wake-up is two clock cycles plus the READY flip-flop's delay, 20.2 to 20.3 ns at every corner run. From the settled sleep state VSSA returns below 20 mV within 0.33 ns of the bypass closing, VDDP comes within 5% of VDD within 5.9 ns of the header turning on, and VDD at the pins sags by at most 1.6%.
+
+![Wake-up at tt](doc/plots/wake_tt.png)
+
+![Hold butterfly at tt](doc/plots/butterfly_tt.png)
+
+The wake-up plot is a run of the wake bench at tt with the waveforms written out, and the butterfly is one mismatch sample (seed 5) of the retention bench at tt, both made with `scripts/run_deck.py` and `scripts/plot_figures.py`.
 
 ## Commands
 
@@ -49,7 +76,23 @@ RESULTS_TABLE
 
 The project needs the `signoff` command, which judges every figure against the specification's limits at each corner and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The configuration `signoff/blerf8.toml` includes the locked limits in `signoff/blerf8.limits.toml`.
 
-BENCH_TIMES
+## Bench run times
+
+Each bench run is one ngspice thread. The whole-macro benches were timed with `scripts/run_deck.py` at the corner shown, on this project's 8-core build machine, before their sign-off runs. The timed 20-cycle run that sized the long benches is the power bench: 27 clock cycles (power-up, wake and 20 access cycles, 280 ns) took 505 s of CPU time at tt, or 1.8 s per simulated ns of the whole macro.
+
+| Bench | Rows | Runs in sign-off | CPU time per run |
+|---|---|---|---|
+| read | read_access, read_access_stretch | 10 (5 corners, -40 and 125 C) | about 36 s (tt) |
+| write | write_time | 150 (5 corners, 30 samples) | about 9 s (sf) |
+| retention | retention_snm | 150 (5 corners, 30 samples) | 10 to 20 s, 40 to 80 s at ss |
+| macro | macro_typical, macro | 5 | 1513 s (tt) |
+| address | macro_addressing | 1 | 792 s (tt) |
+| wake | wake_up, wake_first_read, wake_entry_read, wake_ignored_write | 5 | 180 s (tt) |
+| sleep | sleep_current, sleep_current_stretch | 5 | 47 s (ff) |
+| power | supply_power | 1 | 505 s (tt) |
+| sequencer | sequencer_bench, sequencer_reset | 1 | under 5 s |
+
+That sign-off run took 39 min 49 s of wall time and 243 min of CPU time on 8 cores, which is over the aim of 30 minutes. The five whole-macro runs, about 25 minutes each, set its length.
 
 ## Documents
 

@@ -8,4 +8,8 @@ These attempts were recorded, each at ss, 1.08 V, -40 C, in run folders outside 
 2. `.ic` on each cell's high node and on every flip-flop's holding node, which holds them through the bias solution, with VSSA forced as well, and then with `gminsteps=200`, `srcsteps=200 noopiter`, `gmin=1e-13` and `rshunt=1e15`. Each failed, also with VSSA held at 0.3 V, so VSSA's picoampere balance is not the cause.
 3. Continuation in temperature (`dc temp 25 -40 -5`) converged down to -25 C (VSSA 242 mV there) and failed at -30 C. A transient started with `uic` from the same initial conditions stopped at its first time point, and ngspice's transient operating point (`optran`) converged but ignored the initial conditions, so the flip-flops and half of the cells lost their state.
 
+4. On the sleep bench, `gmin=1e-14` and, separately, `rshunt=1e13` (a shunt that would add well under 1 nA of supply current). Both failed in the same way.
+
+Cutting ngspice's transient fallback to 1 us (`optran 1 1 1 100n 1u 0`) made the retention bench finish at ss in about a minute instead of several. With seed 2 it then found the asleep array (VSSA 277.6 mV, margin 362 mV), and with seeds 3 and 4 the bias solution fell back to the transient, which ignores the initial conditions, so the array lost its data (128 cells) and VSSA read a false 431 to 454 mV. The bench now counts the cells that lost their data and stops with an error when any did, so no margin is ever taken at such a rail.
+
 The rows that need this state at ss (wake_up, wake_first_read, the two own wake rows, sleep_current and retention_snm) are listed in `signoff/pending` with this reason. The whole-macro bench, which powers up, sleeps and wakes in one transient, passes at ss.
