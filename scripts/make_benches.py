@@ -123,8 +123,20 @@ def sources(program):
     return lines
 
 
+def supply_ramp(start=0.5, stop=8.5, step=0.1):
+    """VDD ramped from 0 with a corner every step.
+
+    Each corner is a breakpoint, so the solver keeps its steps short while every transistor of the
+    macro crosses its subthreshold region. A plain ramp let it step too far and stop with
+    "Timestep too small" at ss or sf, -40 C.
+    """
+    count = round((stop - start) / step)
+    points = ["0 0", f"{start}n 0"] + [f"{start + index * step:.3f}n {{{index / count:.4f}*vdd}}" for index in range(1, count + 1)]
+    return "PWL(" + " ".join(points) + ")"
+
+
 def harness(title, program, ramp):
-    supply = "PWL(0 0 0.5n 0 8.5n {vdd})" if ramp else "DC {vdd}"
+    supply = supply_ramp() if ramp else "DC {vdd}"
     pins = ("clk " + " ".join(f"wa{i}" for i in range(4)) + " " + " ".join(f"wd{i}" for i in range(16)) + " we "
             + " ".join(f"ra{i}" for i in range(4)) + " re pd " + " ".join(f"rd{i}" for i in range(16)) + " ready vdd_pin 0")
     lines = [

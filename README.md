@@ -51,7 +51,7 @@ Every figure is from the schematic (SPICE netlists with estimated wire loads, no
 | model_read_agreement | at most 15% | not built | | pending |
 | flow_slack_slow, flow_slack_fast, flow_violations | slack at least 0, no violations | not built | | pending |
 
-In that sign-off run the macro bench stopped at ss in the first 1.45 ns of its power-up ramp (`doc/failures/macro_power_up_ramp.md`). The ramp is now 8 ns long. MACRO_SS_NOTE
+In that sign-off run the macro bench stopped at ss in the first 1.45 ns of its power-up ramp (`doc/failures/macro_power_up_ramp.md`). The ramp is now 8 ns long with a breakpoint every 0.1 ns. A run of the macro bench at ss with a plain 8 ns ramp gave 512 of 512 bits (`scripts/run_deck.py`, 1649 s of CPU time), and the clean-clone CI run named below checks the current ramp at every corner.
 
 Wake-up is two clock cycles plus the READY flip-flop's delay, 20.2 to 20.3 ns at every corner run. From the settled sleep state VSSA returns below 20 mV within 0.33 ns of the bypass closing, VDDP comes within 5% of VDD within 5.9 ns of the header turning on, and VDD at the pins sags by at most 1.6%.
 
@@ -71,6 +71,8 @@ The wake-up plot is a run of the wake bench at tt with the waveforms written out
 | `make leakage` | The device and kit-cell leakage figures that size the sleep budget. |
 
 `.ci/run` installs what the build needs and calls `make test`.
+
+The build uses the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE and Verilog, Liberty), ngspice, Yosys with its built-in `read_slang`, Icarus Verilog, Python 3 with NumPy and pytest, and the `signoff` command. `scripts/plot_figures.py`, which draws the plots in `doc/plots/`, also needs matplotlib, and is not part of CI.
 
 ## Sign-off
 
