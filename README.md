@@ -51,7 +51,7 @@ Every figure is from the schematic (SPICE netlists with estimated wire loads, no
 | model_read_agreement | at most 15% | not built | | pending |
 | flow_slack_slow, flow_slack_fast, flow_violations | slack at least 0, no violations | not built | | pending |
 
-In that sign-off run the macro bench stopped at ss in the first 1.45 ns of its power-up ramp (`doc/failures/macro_power_up_ramp.md`). The ramp is now 8 ns long with a breakpoint every 0.1 ns. A run of the macro bench at ss with a plain 8 ns ramp gave 512 of 512 bits (`scripts/run_deck.py`, 1649 s of CPU time), and the clean-clone CI run named below checks the current ramp at every corner.
+In that sign-off run the macro bench stopped at ss in the first 1.45 ns of its power-up ramp (`doc/failures/macro_power_up_ramp.md`). The ramp is now 8 ns long with a breakpoint every 0.1 ns. A run of the macro bench at ss with a plain 8 ns ramp gave 512 of 512 bits (`scripts/run_deck.py`, 1649 s of CPU time), and the clean-clone CI run below gave 512 of 512 bits at every corner with the current ramp.
 
 Wake-up is two clock cycles plus the READY flip-flop's delay, 20.2 to 20.3 ns at every corner run. From the settled sleep state VSSA returns below 20 mV within 0.33 ns of the bypass closing, VDDP comes within 5% of VDD within 5.9 ns of the header turning on, and VDD at the pins sags by at most 1.6%.
 
@@ -94,7 +94,7 @@ Each bench run is one ngspice thread. The whole-macro benches were timed with `s
 | power | supply_power | 1 | 505 s (tt) |
 | sequencer | sequencer_bench, sequencer_reset | 1 | under 5 s |
 
-That sign-off run took 39 min 49 s of wall time and 243 min of CPU time on 8 cores, which is over the aim of 30 minutes. The five whole-macro runs, about 25 minutes each, set its length.
+That sign-off run took 39 min 49 s of wall time and 243 min of CPU time on 8 cores, which is over the aim of 30 minutes. The five whole-macro runs, about 25 minutes each, set its length. The last `.ci/run` on a fresh clone with an empty HOME, on 2026-12-25, took 2519 s (42 min) and ended with SIGNOFF OPEN, everything that failed being in `signoff/pending`. In it the macro bench gave 512 of 512 bits at all five corners, the address bench 256 of 256 and the power bench 212 uW.
 
 ## Documents
 
