@@ -16,10 +16,10 @@ Rvdd supply vdd 2
 Cvdd vdd 0 20p
 Vbench bench 0 {vdd}
 
-* Stimulus, reads of rows 5, 3, 5, 3 on the edges at 10, 20, 30 and 40 ns
+* Stimulus, reads of rows 5, 3, 5, 3, 3 on the edges at 10, 20, 30, 40 and 50 ns
 Vclk clk_in 0 PULSE(0 {vdd} 10e-9 0.1n 0.1n 4.9e-9 10e-9)
-Vra1 ra1_in 0 PULSE(0 {vdd} 10e-9 0.1n 0.1n 9.9e-9 20e-9)
-Vra2 ra2_in 0 PULSE({vdd} 0 10e-9 0.1n 0.1n 9.9e-9 20e-9)
+Vra1 ra1_in 0 PWL(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd})
+Vra2 ra2_in 0 PWL(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0)
 Vlow low_in 0 0
 Vhigh high_in 0 {vdd}
 
@@ -151,12 +151,22 @@ Xrdb_load rdb_load rdb bench 0 sg13g2_inv_1
 .ic v(xcola.x14.q)=0 v(xcola.x14.qb)={vdd} v(xcolb.x14.q)={vdd} v(xcolb.x14.qb)=0
 .ic v(xcola.x15.q)=0 v(xcola.x15.qb)={vdd} v(xcolb.x15.q)={vdd} v(xcolb.x15.qb)=0
 
-.save v(clk) v(rda) v(rdb) v(rwl3) v(rle) v(pchb) v(le)
-.tran 20p 50e-9
+.save v(bench) v(clk) v(rda) v(rdb) v(rwl3) v(rle) v(pchb) v(le)
+
+.tran 20p 61e-9
 
 .control
 run
 let sentinel = -1
+
+* Fail on a run that stopped early
+let reached = sentinel
+meas tran reached find v(bench) at=60.5e-9
+if reached = sentinel
+  echo "Error: the run ended early"
+  quit 1
+end
+
 let half = rail / 2
 let high_level = 0.9 * rail
 let low_level = 0.1 * rail
@@ -222,7 +232,61 @@ if a_next < high_level or b_next > low_level or a_dip < high_level or b_peak > l
   echo "second read changed before the next edge"
 end
 
+let a_next = sentinel
+let b_next = sentinel
+let a_dip = sentinel
+let b_peak = sentinel
+meas tran a_next find v(rda) at=60e-9
+meas tran b_next find v(rdb) at=60e-9
+meas tran a_dip min v(rda) from=55e-9 to=60e-9
+meas tran b_peak max v(rdb) from=55e-9 to=60e-9
+if a_next = sentinel or b_next = sentinel or a_dip = sentinel or b_peak = sentinel
+  echo "Error: read bench check missing"
+  quit 1
+end
+if a_next < high_level or b_next > low_level or a_dip < high_level or b_peak > low_level
+  let errors = errors + 1
+  echo "third read changed before the next edge"
+end
+
+* Time RD leaving its old level, to 90% falling or 10% rising
+let hold_a_fall = sentinel
+let hold_b_fall_first = sentinel
+let hold_b_fall_second = sentinel
+let hold_a_rise_first = sentinel
+let hold_a_rise_second = sentinel
+let hold_b_rise = sentinel
+meas tran hold_a_fall trig v(clk) val=$&half rise=3 targ v(rda) val=$&high_level fall=1 td=25e-9
+meas tran hold_b_fall_first trig v(clk) val=$&half rise=2 targ v(rdb) val=$&high_level fall=1 td=15e-9
+meas tran hold_b_fall_second trig v(clk) val=$&half rise=4 targ v(rdb) val=$&high_level fall=1 td=35e-9
+meas tran hold_a_rise_first trig v(clk) val=$&half rise=2 targ v(rda) val=$&low_level rise=1 td=15e-9
+meas tran hold_a_rise_second trig v(clk) val=$&half rise=4 targ v(rda) val=$&low_level rise=1 td=35e-9
+meas tran hold_b_rise trig v(clk) val=$&half rise=3 targ v(rdb) val=$&low_level rise=1 td=25e-9
+if hold_a_fall = sentinel or hold_b_fall_first = sentinel or hold_b_fall_second = sentinel or hold_a_rise_first = sentinel or hold_a_rise_second = sentinel or hold_b_rise = sentinel
+  echo "Error: read bench hold measure missing"
+  quit 1
+end
+let hold = min(min(min(hold_a_fall, hold_b_fall_first), min(hold_b_fall_second, hold_a_rise_first)), min(hold_a_rise_second, hold_b_rise))
+
+* Read a 1 after a 1, where RD can dip as the read latch opens onto the precharged line
+* Neither measure need succeed: with no dip below 90%, RD never left its level.
+* A dip below 50% makes the read valid only when RD is back above 50%.
+let dip_fall = sentinel
+let dip_recover = sentinel
+let dip_valid = sentinel
+meas tran dip_fall trig v(clk) val=$&half rise=5 targ v(rda) val=$&high_level fall=1 td=45e-9
+meas tran dip_recover trig v(clk) val=$&half rise=5 targ v(rda) val=$&high_level rise=1 td=45e-9
+meas tran dip_valid trig v(clk) val=$&half rise=5 targ v(rda) val=$&half rise=1 td=45e-9
+let dip_ns = 0
+if dip_fall > 0
+  let hold = min(hold, dip_fall)
+  let dip_ns = (dip_recover - dip_fall) * 1e9
+end
+
 * Report
+let hold_ns = hold * 1e9
+echo "hold_ns = $&hold_ns"
+echo "dip_ns = $&dip_ns"
 let rise_ns = max(rise_first, rise_second) * 1e9
 let fall_ns = max(fall_first, fall_second) * 1e9
 let rwl_ns = wordline * 1e9
@@ -238,6 +302,9 @@ if errors > 0 or delayed_margin_ns < 0
   quit 1
 end
 let access_ns = max(rise_ns, fall_ns)
+if dip_valid > 0
+  let access_ns = max(access_ns, dip_valid * 1e9)
+end
 echo "access_ns = $&access_ns"
 .endc
 .end

@@ -16,11 +16,4 @@ XR QB Q WBLB WWL VDD VSSA VSS blerf8_bitcell_half
 * Read stack
 XMRA RBL RWL RS VSS sg13_lv_nmos w=0.3u l=0.13u $ discharges the read bitline fast enough at ss
 XMRD RS Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ matches the access device of the stack
-
-* Wire per cell segment
-Xwwwl WWL VSS cparasitic c=0.8f $ 4.0 um of wordline
-Xwrwl RWL VSS cparasitic c=0.8f $ 4.0 um of wordline
-Xwwbl WBL VSS cparasitic c=0.6f $ 3.0 um of bitline
-Xwwblb WBLB VSS cparasitic c=0.6f $ 3.0 um of bitline
-Xwrbl RBL VSS cparasitic c=0.6f $ 3.0 um of bitline
 .ends blerf8_bitcell

@@ -10,8 +10,13 @@ EDGE = 0.1
 FIRST_EDGE = 10.0
 SAMPLE_BEFORE_EDGE = 0.3
 SLEEP_NS = 1000.0
+SETTLED_SLEEP_NS = 100e6
+SETTLED_MAX_STEP_NS = 100e3
 STEP_NS = 0.05
 MAX_STEP_NS = 1
+SETUP_NS = 0.4
+# A measure that fails keeps its old value, so each starts at a value no node can reach
+MISSING = -100
 POWER_PATTERN_SEED = 20261225
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(16)]
 INPUTS = ["PD", "WE", "RE"] + [f"WA{i}" for i in range(4)] + [f"RA{i}" for i in range(4)] + [f"WD{i}" for i in range(16)]
@@ -91,7 +96,7 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.4f}n {value}" for time, value in points) + ")"
 
 
-def sources(program):
+def sources(program, lead=None):
     if not program.edges:
         lines = ["* clock stopped and inputs held"]
         lines.append("Vclk clk_source 0 DC 0")
@@ -108,14 +113,17 @@ def sources(program):
     lines.append(f"Vclk clk_source 0 {pwl(clock)}")
     lines.append("Xclk_driver clk clk_source vbench 0 sg13g2_buf_4")
     lines.append("")
-    lines.append("* inputs change at the clock source's edge before the one that captures them")
+    if lead is None:
+        lines.append("* inputs change at the clock source's edge before the one that captures them")
+    else:
+        lines.append(f"* inputs change {lead} ns before the edge that captures them")
     for name in INPUTS:
         level = program.edges[0][name]
         points = [(0, "{vdd}" if level else 0)]
         for index in range(1, len(program.edges)):
             new = program.edges[index][name]
             if new != level:
-                start = times[index - 1]
+                start = times[index - 1] if lead is None else times[index] - lead
                 points += [(start, "{vdd}" if level else 0), (start + EDGE, "{vdd}" if new else 0)]
                 level = new
         lines.append(f"V{name.lower()} {name.lower()}_source 0 {pwl(points)}")
@@ -135,7 +143,7 @@ def supply_ramp(start=0.5, stop=8.5, step=0.1):
     return "PWL(" + " ".join(points) + ")"
 
 
-def harness(title, program, ramp):
+def harness(title, program, ramp, lead=None):
     supply = supply_ramp() if ramp else "DC {vdd}"
     pins = ("clk " + " ".join(f"wa{i}" for i in range(4)) + " " + " ".join(f"wd{i}" for i in range(16)) + " we "
             + " ".join(f"ra{i}" for i in range(4)) + " re pd " + " ".join(f"rd{i}" for i in range(16)) + " ready vdd_pin 0")
@@ -158,7 +166,7 @@ def harness(title, program, ramp):
         "* bench supply for driver and load cells",
         "Vbench vbench 0 DC {vdd}",
         "",
-        *sources(program),
+        *sources(program, lead),
         "",
         "* macro",
         f"Xdut {pins} blerf8",
@@ -170,6 +178,18 @@ def harness(title, program, ramp):
         lines.append(f"Xload_{name} {name}_load {name} vbench 0 sg13g2_inv_1")
     lines += ["", ".save v(vbench) v(clk) v(pd) v(ready) v(xdut.vssa) v(xdut.vddp) i(vsupply) " + " ".join(f"v(rd{i})" for i in range(16))]
     return lines
+
+
+def early_stop_lines(end):
+    """Fail the run when the transient stopped before END ns, whatever the solver printed."""
+    return [
+        f"let reached = {MISSING}",
+        f"meas tran reached find v(vbench) at={end - 0.5:.1f}n",
+        f"if reached = {MISSING}",
+        "  echo \"Error: the run ended early\"",
+        "  quit 1",
+        "end",
+    ]
 
 
 def check_lines(program):
@@ -193,11 +213,9 @@ def read_back(program):
         "",
         ".control",
         f"tran {STEP_NS}n {end:.1f}n 0 {MAX_STEP_NS}n",
+        *early_stop_lines(end),
         "linearize",
         *check_lines(program),
-        f"if length(v(rd0)) lt {round(end / STEP_NS)}",
-        "  echo \"Error: the run ended early\"",
-        "end",
         f"echo \"bits_checked = {16 * len(program.checks)}\"",
         "echo \"bits_correct = $&bits\"",
         ".endc",
@@ -243,7 +261,7 @@ def address():
 
 
 SEQUENCER_NETLIST = ROOT / "build" / "blerf8_sequencer.spice"
-ASLEEP = {"pd_1": 1, "pd_2": 1, "READY": 0, "CLAMP": 1, "BIASON": 1, "WLE": 0, "HOFF": 1}
+AWAKE = {"pd_1": 0, "pd_2": 0, "READY": 1, "CLAMP": 0, "BIASON": 0, "WLE": 1, "HOFF": 0}
 
 
 def sequencer_flops():
@@ -256,22 +274,24 @@ def sequencer_flops():
         if words and words[-1] == "sg13g2_dfrbpq_1":
             instance, output, clock = words[0], words[1], words[2]
             flops[output] = (instance.lower(), clock == "CLK")
-    if missing := set(ASLEEP) - set(flops):
+    if missing := set(AWAKE) - set(flops):
         raise SystemExit(f"make_benches: the sequencer netlist has no flip-flop for {', '.join(sorted(missing))}")
     return flops
 
 
-def asleep_conditions():
-    """Initial conditions that hold the operating point at the asleep macro with the checkerboard stored.
+def awake_conditions():
+    """Initial conditions that start the macro awake with the checkerboard stored.
 
-    Each flip-flop's holding latch is forced: with CLK stopped low a rising-edge flip-flop holds in its
-    slave (net5 is Q) and a falling-edge one in its master (net6 is the inverse of Q). Each bit cell's high
-    node is forced and its low node is left to settle at VSSA.
+    Each flip-flop's holding latch is forced: with CLK low a rising-edge flip-flop holds in its
+    slave (net5 is Q) and a falling-edge one in its master (net6 is the inverse of Q). Each bit
+    cell's high node is forced and its low node is left to settle. The awake operating point
+    converges at every corner, while the asleep one does not at ss, -40 C, so the benches that
+    need the sleep state reach it by transient from here.
     """
     lines = []
     for output, (instance, rising) in sequencer_flops().items():
-        if output in ASLEEP:
-            level = ASLEEP[output] if rising else 1 - ASLEEP[output]
+        if output in AWAKE:
+            level = AWAKE[output] if rising else 1 - AWAKE[output]
             node = f"xdut.xsequencer.{instance}.{'net5' if rising else 'net6'}"
             lines.append(f".ic v({node})={{{'vdd' if level else 0}}}")
     for word in range(16):
@@ -283,97 +303,172 @@ def asleep_conditions():
     return lines
 
 
-def asleep_program():
-    """A program that starts asleep with CLK stopped."""
+def awake_program():
+    """A program that starts awake with the checkerboard stored and PD low."""
     program = Program()
-    program.state["PD"] = 1
+    program.state["PD"] = 0
     return program
 
 
-def wake():
-    program = asleep_program()
+BEFORE_SLEEP = (3, 0x3C96)
+
+
+def enter_settled_sleep(program):
+    """Write a word, read on the entry edge, enter sleep and stop CLK for the settled sleep.
+
+    Returns the entry read's edge and the first edge after the sleep.
+    """
+    program.access(write=BEFORE_SLEEP, read=(5, CHECKERBOARD[5]))
+    entry = program.access(read=(6, CHECKERBOARD[6]), pd=1)
     program.edge(PD=1)
-    fall = program.edge(PD=1)
+    program.edge(PD=1)
+    program.gaps[len(program.edges)] = SETTLED_SLEEP_NS
+    return entry, len(program.edges)
+
+
+def bits_lines(name, program, index, word):
+    """Count the correct bits of RD just before the edge after a read, with measures that must succeed."""
+    times = program.times()
+    sample = times[index + 1] - SAMPLE_BEFORE_EDGE
+    lines = [f"let {name}_bits_correct = 0"]
+    for bit in range(16):
+        lines += [f"let rd_level = {MISSING}",
+                  f"meas tran rd_level find v(rd{bit}) at={sample:.3f}n",
+                  f"if rd_level = {MISSING}",
+                  f"  echo \"Error: {name} sample of rd{bit} missing\"",
+                  "  quit 1",
+                  "end",
+                  f"let {name}_bits_correct = {name}_bits_correct + ((rd_level gt half) eq {word >> bit & 1})"]
+    return lines
+
+
+def rail_lines(sleep_start, sleep_end):
+    """VSSA and VDDP at the end of the sleep and at a tenth of it, so that settling shows."""
+    tenth = sleep_start + (sleep_end - sleep_start) / 10
+    lines = []
+    for rail in ("vssa", "vddp"):
+        for label, time in (("", sleep_end), ("_tenth", tenth)):
+            lines += [f"let {rail}{label} = {MISSING}",
+                      f"meas tran {rail}{label} find v(xdut.{rail}) at={time:.1f}n",
+                      f"if {rail}{label} = {MISSING}",
+                      f"  echo \"Error: {rail}{label} measure missing\"",
+                      "  quit 1",
+                      "end",
+                      f"let {rail}{label}_mv = {rail}{label} * 1e3",
+                      f"echo \"{rail}{label}_mv = $&{rail}{label}_mv\""]
+    return lines
+
+
+def wake():
+    program = awake_program()
+    entry, restart = enter_settled_sleep(program)
+
+    # Restart CLK with PD high, then PD low
+    program.edge(PD=1)
+    program.edge(PD=1)
     program.edge(PD=0)
 
     # Write at m+1 while READY is still low, which must be ignored
     program.access(write=(5, 0x0F0F))
 
-    # Read the first word with READY high, then the word of the ignored write
-    first = program.access(read=(3, CHECKERBOARD[3]))
+    # Read the word written before the sleep, then the ignored write's word, then another
+    first = program.access(read=BEFORE_SLEEP)
     ignored = program.access(read=(5, CHECKERBOARD[5]))
-
-    # Read on the entry edge, which must still be delivered
-    entry = program.access(read=(6, CHECKERBOARD[6]), pd=1)
-    program.edge(PD=1)
+    later = program.access(read=(6, CHECKERBOARD[6]))
+    program.edge(PD=0)
     times = program.times()
+    fall = restart + 1
+    after = times[fall] - 1
+    end = program.end()
 
     lines = harness("Wake-up from the settled sleep state", program, ramp=False)
-    lines += ["", "* settled sleep state", *asleep_conditions()]
-    lines += [".save v(xdut.biason) v(xdut.hoff) v(vdd_pin)", "", ".control", f"tran {STEP_NS}n {program.end():.1f}n 0 {MAX_STEP_NS}n", "linearize"]
-    lines.append("meas tran vbench_level find v(vbench) at=5n")
-    lines.append("let half = vbench_level / 2")
-    lines.append(f"meas tran vssa_asleep find v(xdut.vssa) at={times[fall]:.1f}n")
-    lines.append(f"meas tran vddp_asleep find v(xdut.vddp) at={times[fall]:.1f}n")
-    lines.append(f"meas tran pd_fall when v(pd)=half fall=1")
-    lines.append(f"meas tran ready_rise when v(ready)=half rise=1")
-    lines.append(f"meas tran bias_off when v(xdut.biason)=half fall=1")
-    lines.append(f"meas tran vssa_low when v(xdut.vssa)=0.02 fall=1")
-    lines.append(f"meas tran header_on when v(xdut.hoff)=half fall=1")
-    lines.append(f"let vddp_target = 0.95 * vbench_level")
-    lines.append(f"meas tran vddp_up when v(xdut.vddp)=vddp_target rise=1")
-    lines.append(f"meas tran vdd_lowest min v(vdd_pin) from={times[fall]:.1f}n to={times[first]:.1f}n")
-    lines += ["let ready_ns = (ready_rise - pd_fall) * 1e9",
-              "let vssa_mv = vssa_asleep * 1e3",
-              "let vddp_mv = vddp_asleep * 1e3",
-              "let vssa_settle_ns = (vssa_low - bias_off) * 1e9",
-              "let vddp_settle_ns = (vddp_up - header_on) * 1e9",
+    lines += ["", "* awake start", *awake_conditions()]
+    lines += [".save v(xdut.biason) v(xdut.hoff) v(vdd_pin)", "", ".control",
+              "* Bound the step through the sleep, since ngspice's smallest step is 1e-11 of the largest",
+              f"tran {STEP_NS}n {end:.1f}n 0 {SETTLED_MAX_STEP_NS / 1e3:g}u",
+              *early_stop_lines(end),
+              "meas tran vbench_level find v(vbench) at=5n",
+              "let half = vbench_level / 2",
+              *rail_lines(times[restart - 1] + PERIOD, times[fall]),
+              "* Time each step as one interval, since a measured time 100 ms into the run keeps only",
+              "* about 10 ns of resolution",
+              f"let ready_delay = {MISSING}",
+              f"let vssa_settle = {MISSING}",
+              f"let vddp_settle = {MISSING}",
+              "let vddp_target = 0.95 * vbench_level",
+              f"meas tran ready_delay trig v(pd) val=$&half fall=1 td={after:.1f}n targ v(ready) val=$&half rise=1 td={after:.1f}n",
+              f"meas tran vssa_settle trig v(xdut.biason) val=$&half fall=1 td={after:.1f}n targ v(xdut.vssa) val=0.02 fall=1 td={after:.1f}n",
+              f"meas tran vddp_settle trig v(xdut.hoff) val=$&half fall=1 td={after:.1f}n targ v(xdut.vddp) val=$&vddp_target rise=1 td={after:.1f}n",
+              f"meas tran vdd_lowest min v(vdd_pin) from={times[fall]:.1f}n to={times[first]:.1f}n",
+              "if ready_delay = {0} or vssa_settle = {0} or vddp_settle = {0}".format(MISSING),
+              "  echo \"Error: wake-up measure missing\"",
+              "  quit 1",
+              "end",
+              "let ready_ns = ready_delay * 1e9",
+              "let vssa_settle_ns = vssa_settle * 1e9",
+              "let vddp_settle_ns = vddp_settle * 1e9",
               "let vdd_droop_pct = (1 - vdd_lowest / vbench_level) * 100"]
-    for name, index, word in (("first_read", first, CHECKERBOARD[3]), ("ignored_write", ignored, CHECKERBOARD[5]),
-                              ("entry_read", entry, CHECKERBOARD[6])):
-        point = round((times[index + 1] - SAMPLE_BEFORE_EDGE) / STEP_NS)
-        lines.append(f"let {name}_bits_correct = 0")
-        for bit in range(16):
-            lines.append(f"let {name}_bits_correct = {name}_bits_correct + ((v(rd{bit})[{point}] gt half) eq {word >> bit & 1})")
-    for name in ("vssa_mv", "vddp_mv", "ready_ns", "vssa_settle_ns", "vddp_settle_ns", "vdd_droop_pct",
-                 "first_read_bits_correct", "ignored_write_bits_correct", "entry_read_bits_correct"):
+    for name, index, word in (("entry_read", entry, CHECKERBOARD[6]), ("first_read", first, BEFORE_SLEEP[1]),
+                              ("ignored_write", ignored, CHECKERBOARD[5]), ("later_read", later, CHECKERBOARD[6])):
+        lines += bits_lines(name, program, index, word)
+    for name in ("ready_ns", "vssa_settle_ns", "vddp_settle_ns", "vdd_droop_pct", "entry_read_bits_correct",
+                 "first_read_bits_correct", "ignored_write_bits_correct", "later_read_bits_correct"):
         lines.append(f"echo \"{name} = $&{name}\"")
     lines += [".endc", ".end", ""]
     return lines
 
 
 def sleep():
-    lines = harness("Sleep current in the settled sleep state", asleep_program(), ramp=False)
-    lines += ["", "* settled sleep state", *asleep_conditions()]
-    lines += ["", ".control", "tran 0.1n 60n",
-              "meas tran supply_current avg i(vsupply) from=30n to=60n",
-              "meas tran vssa_first find v(xdut.vssa) at=30n",
-              "meas tran vssa_last find v(xdut.vssa) at=60n",
-              "meas tran vddp_last find v(xdut.vddp) at=60n",
+    program = awake_program()
+    _, restart = enter_settled_sleep(program)
+    times = program.times()
+    sleep_start = times[restart - 1] + PERIOD
+    end = sleep_start + SETTLED_SLEEP_NS
+    window = SETTLED_SLEEP_NS / 10
+
+    lines = harness("Sleep current in the settled sleep state", program, ramp=False)
+    lines += ["", "* awake start", *awake_conditions()]
+    lines += ["", ".control",
+              "* Bound the step through the sleep, since ngspice's smallest step is 1e-11 of the largest",
+              f"tran {STEP_NS}n {end:.1f}n 0 {SETTLED_MAX_STEP_NS / 1e3:g}u",
+              *early_stop_lines(end),
+              "let supply_current = 1",
+              f"meas tran supply_current avg i(vsupply) from={end - window:.1f}n to={end:.1f}n",
+              "if supply_current > 0",
+              "  echo \"Error: supply current measure missing\"",
+              "  quit 1",
+              "end",
               "let idd_ua = -supply_current * 1e6",
-              "let vssa_mv = vssa_last * 1e3",
-              "let vssa_drift_mv = (vssa_last - vssa_first) * 1e3",
-              "let vddp_mv = vddp_last * 1e3",
               "echo \"idd_ua = $&idd_ua\"",
-              "echo \"vssa_mv = $&vssa_mv\"",
-              "echo \"vssa_drift_mv = $&vssa_drift_mv\"",
-              "echo \"vddp_mv = $&vddp_mv\"",
+              *rail_lines(sleep_start, end),
               ".endc", ".end", ""]
     return lines
 
 
-def power():
+def power_program():
+    """Power-up, every word filled with random data, then 20 cycles of a random read and write."""
     program = Program.powered_up()
+    generator = random.Random(POWER_PATTERN_SEED)
+
+    # Fill every word with random data
+    stored = [generator.randrange(1 << 16) for _ in range(16)]
+    for word in range(16):
+        program.access(write=(word, stored[word]))
 
     # Run random reads and writes of different words
-    generator = random.Random(POWER_PATTERN_SEED)
     first = len(program.edges)
     for _ in range(20):
         write_word = generator.randrange(16)
         read_word = (write_word + 1 + generator.randrange(15)) % 16
-        program.access(write=(write_word, generator.randrange(1 << 16)), read=(read_word, 0))
-    program.checks = []
+        data = generator.randrange(1 << 16)
+        program.access(write=(write_word, data), read=(read_word, stored[read_word]))
+        stored[write_word] = data
     program.edge(PD=0)
+    return program, first
+
+
+def power():
+    program, first = power_program()
     times = program.times()
     start, stop = times[first], times[first + 20]
 
@@ -382,10 +477,15 @@ def power():
         "",
         ".control",
         f"tran {STEP_NS}n {program.end():.1f}n 0 {MAX_STEP_NS}n",
+        *early_stop_lines(program.end()),
         f"meas tran supply_current avg i(vsupply) from={start:.1f}n to={stop:.1f}n",
         "meas tran vbench_level find v(vbench) at=5n",
         "let supply_uw = -supply_current * vbench_level * 1e6",
         "echo \"supply_uw = $&supply_uw\"",
+        "linearize",
+        *check_lines(program),
+        f"echo \"bits_checked = {16 * len(program.checks)}\"",
+        "echo \"bits_correct = $&bits\"",
         ".endc",
         ".end",
         "",
@@ -393,8 +493,58 @@ def power():
     return lines
 
 
+def setup():
+    """A few cycles with every input changing exactly one setup time before its capturing edge."""
+    program = awake_program()
+    program.access(write=(5, 0x5A5A), read=(10, CHECKERBOARD[10]))
+    program.access(write=(10, 0xA5A5), read=(5, 0x5A5A))
+    program.edge(PD=0)
+    program.access(write=(0, 0xFFFF), read=(10, 0xA5A5))
+    program.access(write=(15, 0x0000), read=(0, 0xFFFF))
+
+    # A one-cycle PD pulse, with a read on its entry edge
+    entry = program.access(read=(15, 0x0000), pd=1)
+    program.edge(PD=0)
+    program.edge(PD=0)
+    program.access(read=(5, 0x5A5A))
+    program.edge(PD=0)
+    times = program.times()
+    end = program.end()
+
+    lines = harness(f"Whole macro with inputs changing {SETUP_NS} ns before the edge", program, ramp=False, lead=SETUP_NS)
+    lines += ["", "* awake start", *awake_conditions()]
+    lines += ["", ".control",
+              f"tran {STEP_NS}n {end:.1f}n 0 {MAX_STEP_NS}n",
+              *early_stop_lines(end),
+              "meas tran vbench_level find v(vbench) at=5n",
+              "let half = vbench_level / 2",
+              "let bits_correct = 0"]
+    for index, word, expected in program.checks:
+        lines += bits_lines("read", program, index, expected)
+        lines.append("let bits_correct = bits_correct + read_bits_correct")
+
+    # READY low after the entry edge, high again two edges later
+    lines.append("let ready_correct = 0")
+    for index, level in ((entry + 1, 0), (entry + 3, 1)):
+        lines += [f"let ready_level = {MISSING}",
+                  f"meas tran ready_level find v(ready) at={times[index] - SAMPLE_BEFORE_EDGE:.3f}n",
+                  f"if ready_level = {MISSING}",
+                  "  echo \"Error: READY sample missing\"",
+                  "  quit 1",
+                  "end",
+                  f"let ready_correct = ready_correct + ((ready_level gt half) eq {level})"]
+    lines += [f"echo \"bits_checked = {16 * len(program.checks)}\"",
+              "echo \"bits_correct = $&bits_correct\"",
+              "echo \"ready_correct = $&ready_correct\"",
+              ".endc", ".end", ""]
+    return lines
+
+
+BENCHES = {"macro": macro, "address": address, "wake": wake, "sleep": sleep, "power": power, "setup": setup}
+
+
 def main():
-    for name, build in (("macro", macro), ("address", address), ("wake", wake), ("sleep", sleep), ("power", power)):
+    for name, build in BENCHES.items():
         path = ROOT / "benches" / f"{name}.sp"
         path.write_text("\n".join(build()))
         print(f"make_benches: wrote {path}")

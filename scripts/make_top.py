@@ -5,6 +5,27 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 ROUTE_FF = 40
+WIRE_FF_PER_UM = 0.2
+
+# Estimated route lengths from the planned floorplan: 16 columns of 4 um, 16 rows of 3 um,
+# periphery below the array and the sequencer about 150 um away.
+WIRES_UM = {
+    "LE": 200, "LEB": 200,                   # 27 latches in a row
+    "PCHB": 64, "RLE": 64, "RLEB": 64,       # across the 16 columns
+    "WLCK": 100,                             # to both decoders
+    "REQ": 50,                               # read latch clock gate and the read decoder
+    "CLAMP": 214, "WLOFF": 246,              # from the sequencer, across the read latches or both driver banks
+    "WLE": 150, "HOFF": 150, "BIASON": 150,  # sequencer to its latch, the header and the footer
+    "WEQ": 50, "WLEQ": 100,                  # along the last decoder stage
+}
+for _index in range(4):
+    for _name in ("WAQ", "WAB", "RAQ", "RAB"):
+        WIRES_UM[f"{_name}{_index}"] = 30    # latch to predecoder
+for _index in range(16):
+    WIRES_UM[f"WDQ{_index}"] = 30            # latch to the column's write driver
+    WIRES_UM[f"RDO{_index}"] = 10            # sense output to the read latch
+    for _name in ("WWLB", "RWLB", "WWL", "RWL"):
+        WIRES_UM[f"{_name}{_index}"] = 5     # decoder to driver, driver to the first column
 OUT = Path(__file__).resolve().parent.parent / "cells" / "blerf8.spice"
 
 
@@ -63,6 +84,9 @@ def main():
     for bit in range(BITS):
         lines.append(f"Xread_latch{bit} RDO{bit} RLE RLEB CLAMP RDL{bit} VDDP VSS blerf8_read_latch")
         lines.append(f"Xroute{bit} RDL{bit} VSS cparasitic c={ROUTE_FF}f")
+    lines += ["", "* estimated wire loads"]
+    for net, length in WIRES_UM.items():
+        lines.append(f"Xwire_{net.lower()} {net} VSS cparasitic c={length * WIRE_FF_PER_UM:g}f")
     lines += [
         "",
         "* sequencer and RD clamp gates",

@@ -2,10 +2,12 @@
 """Run one ngspice deck at one corner of the specification, outside signoff.
 
 Usage: run_deck.py DECK CORNER [--dir FOLDER] [--seed N] [--temp T] [--vdd V]
+                   [--process P] [--res R] [--cap C]
 
 The deck holds no model lines; this script puts the kit's corner sections,
 the temperature and vdd ahead of it, as the sign-off run does, and fails on
-any simulator error or failed measure.
+any simulator error or failed measure. --process, --res and --cap replace the
+corner's transistor, resistor and wire capacitor sections, to cross them.
 """
 import argparse
 import os
@@ -28,6 +30,13 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
+def kit_sections(library):
+    """Names of the sections in one of the kit's corner libraries."""
+    if not library.is_file():
+        sys.exit(f"run_deck: no kit library {library}")
+    return set(re.findall(r"(?im)^\.lib\s+(\S+)", library.read_text()))
+
+
 def header(corner, seed, temp, vdd):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     folder = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
@@ -37,6 +46,12 @@ def header(corner, seed, temp, vdd):
                 ("RES", f"res_{corner.get('res', 'typ')}{end}"), ("CAP", f"cap_{corner.get('cap', 'typ')}{end}"),
                 ("HBT", f"hbt_{corner.get('hbt', 'typ')}{end}"),
                 ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}")]
+
+    # Refuse a section that the kit does not define
+    for name, section in sections:
+        library = Path(folder, f"corner{name}.lib")
+        if section not in kit_sections(library):
+            sys.exit(f"run_deck: {library} has no section {section}")
     lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections]
     options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
     lines += [f".option seed={seed or 1} {options}",
@@ -62,15 +77,24 @@ def main():
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--minutes", type=float, default=30)
+    parser.add_argument("--process", default=None)
+    parser.add_argument("--res", default=None)
+    parser.add_argument("--cap", default=None)
     args = parser.parse_args()
 
     table = corners()
     if args.corner not in table:
         sys.exit(f"run_deck: no corner {args.corner!r}; the corners are {', '.join(table)}")
+
+    # Cross the corner's sections with those asked for
+    crossed = {key: value for key, value in (("process", args.process), ("res", args.res), ("cap", args.cap)) if value}
+    corner = table[args.corner] | crossed
+    label = args.corner + "".join(f" {key} {value}" for key, value in crossed.items())
     deck = Path(args.deck).resolve()
     if not deck.is_file():
         sys.exit(f"run_deck: no deck {deck}")
-    folder = Path(args.dir or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}").resolve()
+    suffix = "".join(f"-{key}-{value}" for key, value in crossed.items())
+    folder = Path(args.dir or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}{suffix}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
 
@@ -83,11 +107,11 @@ def main():
     control = re.search(r"(?im)^\.control\b", rest) or re.search(r"(?im)^\.end\b", rest)
     cut = control.start() if control else len(rest)
     rest = f"{rest[:cut]}.param vdd={corner_vdd}\n{rest[cut:]}"
-    text = f"{title}\n{header(table[args.corner], args.seed, args.temp, args.vdd)}.include {stdcells}\n{rest}"
+    text = f"{title}\n{header(corner, args.seed, args.temp, args.vdd)}.include {stdcells}\n{rest}"
     run = folder / f"{deck.stem}.sp"
     run.write_text(text)
 
-    print(f"run_deck: {deck.name} at {args.corner} in {folder}", flush=True)
+    print(f"run_deck: {deck.name} at {label} in {folder}", flush=True)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
         done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, env=environment, capture_output=True,
@@ -105,7 +129,7 @@ def main():
             print(line.strip())
     if errors or failed or done.returncode:
         print("\n".join(errors[:5]))
-        sys.exit(f"run_deck: {deck.name} failed at {args.corner} (exit {done.returncode}, "
+        sys.exit(f"run_deck: {deck.name} failed at {label} (exit {done.returncode}, "
                  f"failed measures: {', '.join(failed) or 'none'}); see {folder}/run.log")
 
 

@@ -5,7 +5,9 @@ import sys
 import numpy as np
 
 MINIMUM_POINTS = 20
-TOUCH = 1e-9
+# Curve ends closer than this share of the sweep count as touching. A transient sweep closes
+# its corners only to the solver's tolerance, tens of nanovolts apart.
+TOUCH = 1e-5
 
 
 def load(path):

@@ -86,7 +86,7 @@ def count_bits(tmp_path, rd_levels, drop=None):
     return float(found[0]) if found and not re.search(r"(?m)^Error", done.stdout + done.stderr) else None
 
 
-def rd_for(words, flip=None):
+def rd_for(words, flip=None, low=0.0):
     """RD levels that show each word from the edge after its read until the next edge."""
     program = make_benches.Program()
     program.edge(PD=0)
@@ -95,9 +95,9 @@ def rd_for(words, flip=None):
     def levels(bit):
         points = [(0, 0)]
         for index, word in enumerate(words):
-            value = 1.2 * (word >> bit & 1)
+            value = 1.2 if word >> bit & 1 else low
             if flip == (index, bit):
-                value = 1.2 - value
+                value = low if value == 1.2 else 1.2
             start = times[index + 1] + 1.0
             points += [(start, points[-1][1]), (start + 0.1, value)]
         return points
@@ -116,3 +116,153 @@ def test_bit_count_known_answers(tmp_path):
 
 def test_bit_count_fails_on_a_missing_output(tmp_path):
     assert count_bits(tmp_path, rd_for([0xA5C3, 0x0F0F]), drop=5) is None
+
+
+def run_deck_text(tmp_path, name, deck):
+    (tmp_path / name).write_text("\n".join(deck) + "\n")
+    return subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True)
+
+
+# Early stop
+@pytest.mark.parametrize("fraction, stopped", [(1.0, False), (0.5, True), (0.99, True)])
+def test_early_stop_check(tmp_path, fraction, stopped):
+    print(f"transient run to {fraction:.0%} of its planned end")
+    end = 100.0
+    deck = ["* early stop check", "Vbench vbench 0 1.2", "R1 vbench out 1k", "C1 out 0 1p", ".control",
+            f"tran 0.1n {end * fraction:.1f}n", *make_benches.early_stop_lines(end), 'echo "finished = 1"', ".endc", ".end"]
+    done = run_deck_text(tmp_path, "stop.sp", deck)
+    assert ("Error: the run ended early" in done.stdout) == stopped
+    assert (done.returncode != 0) == stopped
+    assert ("finished = 1" in done.stdout) != stopped
+
+
+def test_every_generated_bench_checks_for_an_early_stop():
+    for name, build in make_benches.BENCHES.items():
+        print(f"looking for the early-stop check in the {name} bench")
+        assert "  echo \"Error: the run ended early\"" in build(), name
+
+
+# Bits counted with measures
+def sampled_bits(tmp_path, rd_levels, word, drop=None):
+    program = make_benches.Program()
+    program.edge(PD=0)
+    index = program.access(read=(1, word))
+    program.edge(PD=0)
+    deck = ["* sampled bits", "Vbench vbench 0 1.2"]
+    for bit in range(16):
+        if bit != drop:
+            levels = " ".join(f"{t}n {v}" for t, v in rd_levels(bit))
+            deck.append(f"Vrd{bit} rd{bit} 0 PWL({levels})")
+    deck += [".control", f"tran 0.05n {program.end():.1f}n", "let half = 0.6",
+             *make_benches.bits_lines("probe", program, index, word), 'echo "probe_bits = $&probe_bits_correct"', ".endc", ".end"]
+    done = run_deck_text(tmp_path, "sampled.sp", deck)
+    found = re.findall(r"^probe_bits = (\S+)", done.stdout, re.M)
+    return float(found[0]) if found and done.returncode == 0 else None
+
+
+def test_sampled_bits_known_answers(tmp_path):
+    print("sampling RD on plain sources")
+    assert sampled_bits(tmp_path, rd_for([0xA5C3]), 0xA5C3) == 16
+    assert sampled_bits(tmp_path, rd_for([0xA5C3], flip=(0, 7)), 0xA5C3) == 15
+    assert sampled_bits(tmp_path, rd_for([0xA5C3]), 0xA5C3 ^ 0xFFFF) == 0
+    assert sampled_bits(tmp_path, rd_for([0x00FF]), 0xFF00) == 0
+    # A low output a little below ground is still a sample
+    assert sampled_bits(tmp_path, rd_for([0xA5C3], low=-0.01), 0xA5C3) == 16
+
+
+def test_sampled_bits_fail_on_a_missing_output(tmp_path):
+    assert sampled_bits(tmp_path, rd_for([0xA5C3]), 0xA5C3, drop=11) is None
+
+
+# Programs
+def reads_of(program):
+    return [(index, word, expected) for index, word, expected in program.checks]
+
+
+def test_setup_inputs_change_one_setup_time_before_capture():
+    program = make_benches.awake_program()
+    program.access(write=(5, 0x5A5A), read=(10, 0))
+    program.access(write=(10, 0xA5A5), read=(5, 0))
+    program.edge(PD=1)
+    times = program.times()
+    lines = {line.split()[0][1:]: line for line in make_benches.sources(program, lead=0.4) if line.startswith("V")}
+    print("checking that every input settles 0.4 ns before its edge and not earlier")
+    for index in range(1, len(program.edges)):
+        for name in ("WA0", "WA1", "RA1", "WD1", "WE", "RE", "PD"):
+            new, old = program.edges[index][name], program.edges[index - 1][name]
+            assert level_at(lines[name.lower()], times[index] - 0.4 + 0.1) == new, (index, name)
+            assert level_at(lines[name.lower()], times[index] - 0.4 - 0.01) == old, (index, name)
+
+
+def test_wake_reads_return_different_words_in_turn():
+    lines = make_benches.wake()
+    print("reading the expected word of each sampled read in the wake bench")
+    names = ["entry_read", "first_read", "ignored_write", "later_read"]
+    expected = {}
+    for name in names:
+        bits = [int(line.split()[-1].rstrip(")")) for line in lines if line.startswith(f"let {name}_bits_correct = {name}_bits_correct +")]
+        assert len(bits) == 16, name
+        expected[name] = sum(bit << index for index, bit in enumerate(bits))
+    assert expected["first_read"] == make_benches.BEFORE_SLEEP[1]
+    for first, second in zip(names[1:], names[2:]):
+        assert expected[first] != expected[second], (first, second)
+    # The ignored write must have changed its word, had it been done
+    assert expected["ignored_write"] != 0x0F0F
+
+
+def test_power_reads_only_written_words():
+    print("replaying the power program against a plain array")
+    program, first = make_benches.power_program()
+    memory = {}
+    reads = {index: (word, expected) for index, word, expected in program.checks}
+    for index, edge in enumerate(program.edges):
+        if index in reads:
+            word, expected = reads[index]
+            assert memory.get(word) == expected, (index, word)
+            if index >= first:
+                assert not edge["WE"] or sum(edge[f"WA{i}"] << i for i in range(4)) != word
+        if edge["WE"]:
+            memory[sum(edge[f"WA{i}"] << i for i in range(4))] = sum(edge[f"WD{i}"] << i for i in range(16))
+    assert len(memory) == 16 and len(reads) == 20
+    assert all(index >= first for index in reads)
+
+
+def wake_timing(tmp_path, ready_delay_ns, ready_rises=True):
+    """Run the wake bench's timing measures on plain sources with edges 100 ms into the run."""
+    lines = make_benches.wake()
+    start = next(i for i, line in enumerate(lines) if line.startswith("* Time each step"))
+    stop = next(i for i, line in enumerate(lines) if line.startswith("let vdd_droop_pct"))
+    after = float(re.search(r"td=([\d.]+)n", "\n".join(lines[start:stop])).group(1))
+    pd_fall = after + 1
+    ready = (0, 1.2) if ready_rises else (1.2, 0)
+
+    def edge(name, time, levels):
+        first, second = levels
+        return f"V{name.replace('.', '_')} {name} 0 PWL(0 {first} {time:.3f}n {first} {time + 0.1:.3f}n {second})"
+
+    deck = ["* wake timing known answers", "Vbench vbench 0 1.2", "Vpin vdd_pin 0 1.19",
+            edge("pd", pd_fall, (1.2, 0)), edge("ready", pd_fall + ready_delay_ns, ready),
+            edge("xdut.biason", pd_fall + 10, (1.2, 0)), edge("xdut.vssa", pd_fall + 10.3, (0.3, 0)),
+            edge("xdut.hoff", pd_fall + 15, (1.2, 0)), edge("xdut.vddp", pd_fall + 19, (0.2, 1.2)),
+            ".control", f"tran 0.05n {pd_fall + 40:.1f}n 0 100u", "let vbench_level = 1.2", "let half = 0.6",
+            *lines[start:stop], 'echo "ready_ns = $&ready_ns"', 'echo "vssa_settle_ns = $&vssa_settle_ns"',
+            'echo "vddp_settle_ns = $&vddp_settle_ns"', ".endc", ".end"]
+    done = run_deck_text(tmp_path, "wake_timing.sp", deck)
+    found = dict(re.findall(r"^(\w+_ns) = (\S+)", done.stdout, re.M))
+    return {name: float(value) for name, value in found.items()} if done.returncode == 0 else None
+
+
+def test_wake_timing_known_answers(tmp_path):
+    print("wake timing measures on edges 100 ms into the run")
+    figures = wake_timing(tmp_path, 20.4)
+    assert figures["ready_ns"] == pytest.approx(20.4, abs=0.01)
+    # BIASON crosses half at 10.05 ns, VSSA reaches 20 mV at 10.3 + 0.1 * 0.28 / 0.3 ns
+    assert figures["vssa_settle_ns"] == pytest.approx(0.3 + 0.1 * 0.28 / 0.3 - 0.05, abs=0.005)
+    # HOFF crosses half at 15.05 ns, VDDP reaches 95% at 19 + 0.1 * 0.94 ns
+    assert figures["vddp_settle_ns"] == pytest.approx(4.0 + 0.1 * 0.94 - 0.05, abs=0.005)
+    assert wake_timing(tmp_path, 10.2)["ready_ns"] == pytest.approx(10.2, abs=0.01)
+
+
+def test_wake_timing_refuses_a_falling_ready(tmp_path):
+    print("READY that falls instead of rising")
+    assert wake_timing(tmp_path, 20.4, ready_rises=False) is None

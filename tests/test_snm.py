@@ -85,6 +85,14 @@ def test_single_stable_point_gives_no_margin():
     assert snm.margin(SWEEP, stuck, falling) == 0.0
 
 
+def test_corners_closed_to_solver_tolerance():
+    # A transient sweep leaves the corners 60 nV apart, of either sign
+    print("ramps with corners offset by +60 nV and -60 nV")
+    offset = np.linspace(6e-8, -6e-8, len(SWEEP))
+    assert snm.margin(SWEEP, ramp(0.5, 0.1) + offset, ramp(0.5, 0.1)) == pytest.approx(0.4, abs=0.002)
+    assert snm.margin(SWEEP, ramp(0.5, 0.1), ramp(0.5, 0.1) - offset) == pytest.approx(0.4, abs=0.002)
+
+
 def test_tail_beyond_stable_point_is_ignored():
     # Halves that end at 0.2 leave tails beyond both stable points
     print("outputs bottoming at 0.2, square side 0.3")

@@ -23,12 +23,24 @@ Iedges vddp 0 PULSE(0 6m 60e-9 100p 100p 50p 5e-9)
 Iaverage vddp 0 PWL(0 0 60e-9 0 60.1e-9 0.2m)
 
 .ic v(vddp)=0
-.save v(hoff) v(vdd) v(vddp) i(Vsupply)
-.tran 20p 100e-9
+.save v(bench) v(hoff) v(vdd) v(vddp) i(Vsupply)
+
+* End off the 20 ps grid, since a stop time of a whole number of steps left a last step
+* of 2e-23 s and ngspice stopped there with "Timestep too small"
+.tran 20p 98.01e-9
 
 .control
 run
 let sentinel = -1
+
+* Fail on a run that stopped early
+let reached = sentinel
+meas tran reached find v(bench) at=97e-9
+if reached = sentinel
+  echo "Error: the run ended early"
+  quit 1
+end
+
 let half = rail / 2
 let leak = sentinel
 let ready = sentinel
@@ -46,7 +58,7 @@ meas tran ready trig v(hoff) val=$&half fall=1 targ v(vddp) val=$&target rise=1
 meas tran sag min v(vdd) from=40e-9 to=60e-9
 
 * Measure the droop under the clock edge load
-meas tran droop min v(vddp) from=60e-9 to=100e-9
+meas tran droop min v(vddp) from=60e-9 to=98e-9
 if leak = sentinel or ready = sentinel or sag = sentinel or droop = sentinel or settled = sentinel
   echo "Error: header bench measure missing"
   quit 1

@@ -13,3 +13,7 @@ These attempts were recorded, each at ss, 1.08 V, -40 C, in run folders outside 
 Cutting ngspice's transient fallback to 1 us (`optran 1 1 1 100n 1u 0`) made the retention bench finish at ss in about a minute instead of several. With seed 2 it then found the asleep array (VSSA 277.6 mV, margin 362 mV), and with seeds 3 and 4 the bias solution fell back to the transient, which ignores the initial conditions, so the array lost its data (128 cells) and VSSA read a false 431 to 454 mV. The bench now counts the cells that lost their data and stops with an error when any did, so no margin is ever taken at such a rail.
 
 The rows that need this state at ss (wake_up, wake_first_read, the two own wake rows, sleep_current and retention_snm) are listed in `signoff/pending` with this reason. The whole-macro bench, which powers up, sleeps and wakes in one transient, passes at ss.
+
+## Fix
+
+The benches no longer ask for an asleep operating point. The wake and sleep benches start from the awake macro, whose operating point converges at every corner with the flip-flops' holding nodes and each cell's high node set by `.ic`. They write a word, raise PD, let the sequencer enter sleep, stop CLK and sleep for 100 ms with the step bounded at 100 us, since ngspice's smallest step is 1e-11 of the largest. The retention bench starts its array awake with the bypass closed, opens the bypass at 1 ns and lets VSSA float up for 100 ms with the step bounded at 250 us. Each bench prints VSSA (and VDDP) at the end of the sleep and at a tenth of it. At ss, 1.08 V, -40 C (`scripts/run_deck.py`, schematic) the sleep bench read VSSA 299.6 mV at 10 ms and 299.5 mV at 100 ms, and the retention bench with seed 3 read 299.8 mV at both, with no cell lost. A rule that stops when VSSA moves by less than 1 mV/us was not used, because VSSA is flat in the first microseconds.
