@@ -80,13 +80,22 @@ Xload rdo_load rdo bench 0 sg13g2_inv_1
 * Word 0 starts at 0, the rest of the column alternates
 .ic v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd} v(xcol.x1.q)={vdd*1} v(xcol.x1.qb)={vdd*0} v(xcol.x2.q)={vdd*0} v(xcol.x2.qb)={vdd*1} v(xcol.x3.q)={vdd*1} v(xcol.x3.qb)={vdd*0} v(xcol.x4.q)={vdd*0} v(xcol.x4.qb)={vdd*1} v(xcol.x5.q)={vdd*1} v(xcol.x5.qb)={vdd*0} v(xcol.x6.q)={vdd*0} v(xcol.x6.qb)={vdd*1} v(xcol.x7.q)={vdd*1} v(xcol.x7.qb)={vdd*0} v(xcol.x8.q)={vdd*0} v(xcol.x8.qb)={vdd*1} v(xcol.x9.q)={vdd*1} v(xcol.x9.qb)={vdd*0} v(xcol.x10.q)={vdd*0} v(xcol.x10.qb)={vdd*1} v(xcol.x11.q)={vdd*1} v(xcol.x11.qb)={vdd*0} v(xcol.x12.q)={vdd*0} v(xcol.x12.qb)={vdd*1} v(xcol.x13.q)={vdd*1} v(xcol.x13.qb)={vdd*0} v(xcol.x14.q)={vdd*0} v(xcol.x14.qb)={vdd*1} v(xcol.x15.q)={vdd*1} v(xcol.x15.qb)={vdd*0}
 
-.save v(vdd) v(wwl0) v(xcol.x0.q) v(xcol.x0.qb)
+.save v(bench) v(vdd) v(wwl0) v(xcol.x0.q) v(xcol.x0.qb)
 * A 20 ps step moves no figure by 1% against 5 ps at sf and runs 2.6 times faster
 .tran 20p 20.5n
 
 .control
 run
 let sentinel = -1
+
+* Fail on a run that stopped early
+let reached = -100
+meas tran reached find v(bench) at=2.03e-08
+if reached = -100
+  echo "Error: the run ended early"
+  quit 1
+end
+
 let rail = sentinel
 meas tran rail find v(vdd) at=0.2n
 if rail = sentinel

@@ -102,7 +102,7 @@ Second review
      - No setup time covered the decoder. A late WA meets the latch's setup but not the decoder's settling before the wordline clock, so the old word is written.
      - serious
      - A setup time per input that includes decoder settling is budgeted and stated in the datasheet.
-     - A whole-macro write and read with inputs changing that long before the edge, at each corner. Open, listed in ``signoff/pending``.
+     - The setup bench writes and reads with every input changing exactly 0.4 ns before its edge, at every corner (own rows setup_function and setup_ready). Covered.
    * - R3
      - With a checkerboard, a write decoder gate wired to the wrong predecode line, or two swapped data bits of equal value, still passes all 512 bits.
      - serious
@@ -113,3 +113,58 @@ Second review
      - serious
      - Writes are forbidden from the edge that first samples PD high until an edge that samples READY high. The model drives X on RD for all of them and stores only what the macro stores.
      - Model bench. Open, the model is not built yet. The rule is in the port table of the datasheet.
+
+Review of the first cut
+-----------------------
+
+The landed netlists and benches were read, and each case below was run at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - FC1
+     - The wake, sleep and retention benches started from the asleep operating point, which ngspice does not find at ss, 1.08 V, -40 C, so six rows stood unproven there.
+     - serious
+     - The wake and sleep benches start awake, enter sleep through the sequencer and sleep 100 ms with CLK stopped and the step bounded at 100 us. The retention bench starts its array from known node voltages without an operating point, opens the bypass and settles for 100 ms. Each prints VSSA (and VDDP) at the end of the sleep and at a tenth of it.
+     - Wake, sleep and retention rows at all five corners. Covered.
+   * - FC2
+     - The top netlist had no clock or control wire loads, so the macro's latch clocks ran faster than the block benches' and the power row missed about 9%.
+     - serious
+     - ``scripts/make_top.py`` puts an estimated wire load (0.2 fF/um over a planned length) on every top-level signal net, 126 in all.
+     - Macro, address, wake, sleep, setup and power rows. Covered.
+   * - FC3
+     - The power bench read words that were never written.
+     - minor
+     - The power bench fills all 16 words with seeded random data first, then reads and writes different words in every cycle, and counts the bits it reads back.
+     - Power row, and ``tests/test_make_benches.py``, which replays the program against a plain array. Covered.
+   * - FC4
+     - The ignored-write check read a word holding the same value as the word read before it, so a read that never happened passed.
+     - serious
+     - The wake bench reads the word written before the sleep, then the word of the ignored write, then a third word, each different from the one before.
+     - Own row wake_ignored_write, and a test that checks the expected words differ in turn. Covered.
+   * - FC5
+     - RD returns to 0 inside every read of a 1 that follows a 1, and the output hold was neither measured nor stated.
+     - minor
+     - The read bench reads row 3 twice in a row and prints hold_ns, the shortest CLK-to-RD delay over every read, and dip_ns. A dip below half of VDD delays access_ns to the end of the dip.
+     - Read bench at every corner and both temperatures. Covered; the model's use of it waits for the model.
+   * - FC6
+     - PD goes straight to a kit flip-flop whose Liberty hold at fast, -40 C reaches 0.158 ns with slow edges, and no corner was fast and cold.
+     - minor
+     - The crossing at ff, 1.32 V, -40 C, and PD's setup and hold in the datasheet.
+     - ``make crossings``, recorded in ``doc/crossings.md``. Run once, outside CI.
+   * - FC7
+     - ngspice aborted in the power-up ramp and the bench's own "run ended early" line did not fire.
+     - minor
+     - Every bench measures a supply at its last planned point from a sentinel and stops with an error when that measure fails.
+     - ``tests/test_make_benches.py`` runs the check on transients that stop at 50% and 99% of their end and on one that completes. Covered.
+   * - FC8
+     - Five whole-macro runs set the sign-off's floor of about 40 minutes on 8 cores.
+     - minor
+     - The macro bench is listed first, the write bench steps at 20 ps, and the retention butterfly is one ramp inside the settling transient.
+     - The README records the wall and CPU time of each sign-off run from its own logs. Covered.

@@ -82,12 +82,21 @@ Xrl15 low rle rleb low rq15 vddp 0 blerf8_read_latch
 Xrle_wire rle 0 cparasitic c=12.8f
 Xrleb_wire rleb 0 cparasitic c=12.8f
 
-.save v(clk) v(wlck) v(le) v(leb) v(pchb) v(rle) v(rleb) v(wl0) v(wl1)
+.save v(bench) v(clk) v(wlck) v(le) v(leb) v(pchb) v(rle) v(rleb) v(wl0) v(wl1)
 .tran 10p 10n
 
 .control
 run
 let sentinel = -1
+
+* Fail on a run that stopped early
+let reached = -100
+meas tran reached find v(bench) at=9.9e-09
+if reached = -100
+  echo "Error: the run ended early"
+  quit 1
+end
+
 let half = rail / 2
 let low_level = 0.1 * rail
 let high_level = 0.9 * rail

@@ -32,12 +32,21 @@ Xwrdo rdo 0 cparasitic c=2f
 * Start with the cell under test at 0 and the rest of the column at 1
 .ic v(xcol.x3.q)=0 v(xcol.x3.qb)={vdd} v(xcol.x0.q)={vdd} v(xcol.x0.qb)=0 v(xcol.x1.q)={vdd} v(xcol.x1.qb)=0 v(xcol.x2.q)={vdd} v(xcol.x2.qb)=0 v(xcol.x4.q)={vdd} v(xcol.x4.qb)=0 v(xcol.x5.q)={vdd} v(xcol.x5.qb)=0 v(xcol.x6.q)={vdd} v(xcol.x6.qb)=0 v(xcol.x7.q)={vdd} v(xcol.x7.qb)=0 v(xcol.x8.q)={vdd} v(xcol.x8.qb)=0 v(xcol.x9.q)={vdd} v(xcol.x9.qb)=0 v(xcol.x10.q)={vdd} v(xcol.x10.qb)=0 v(xcol.x11.q)={vdd} v(xcol.x11.qb)=0 v(xcol.x12.q)={vdd} v(xcol.x12.qb)=0 v(xcol.x13.q)={vdd} v(xcol.x13.qb)=0 v(xcol.x14.q)={vdd} v(xcol.x14.qb)=0 v(xcol.x15.q)={vdd} v(xcol.x15.qb)=0
 
-.save v(vdd) v(rwl3) v(rdo) v(xcol.x3.q) v(xcol.x3.qb) v(xcol.rbl) v(vssa)
+.save v(bench) v(vdd) v(rwl3) v(rdo) v(xcol.x3.q) v(xcol.x3.qb) v(xcol.rbl) v(vssa)
 .tran 10p 43n
 
 .control
 run
 let sentinel = -1
+
+* Fail on a run that stopped early
+let reached = -100
+meas tran reached find v(bench) at=4.257e-08
+if reached = -100
+  echo "Error: the run ended early"
+  quit 1
+end
+
 let errors = 0
 let rail = sentinel
 let q1 = sentinel

@@ -53,12 +53,21 @@ Xwl13 wl13 0 cparasitic c=23f
 Xwl14 wl14 0 cparasitic c=23f
 Xwl15 wl15 0 cparasitic c=23f
 
-.save v(ck) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+.save v(bench) v(ck) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .tran 20p 82e-9
 
 .control
 run
 let sentinel = -1
+
+* Fail on a run that stopped early
+let reached = -100
+meas tran reached find v(bench) at=8.118e-08
+if reached = -100
+  echo "Error: the run ended early"
+  quit 1
+end
+
 let half = rail / 2
 let high_level = 0.9 * rail
 let low_level = 0.1 * rail

@@ -56,12 +56,21 @@ Xclampgate rd q vdd vdd 0 sg13g2_and2_2
 Xrd_wire rd 0 cparasitic c=20f
 Xrd_load rd_load rd bench 0 sg13g2_inv_1
 
-.save v(d) v(rle) v(q) v(rd) v(vddp)
+.save v(bench) v(d) v(rle) v(q) v(rd) v(vddp)
 .tran 20p 60e-9
 
 .control
 run
 let sentinel = -1
+
+* Fail on a run that stopped early
+let reached = -100
+meas tran reached find v(bench) at=5.94e-08
+if reached = -100
+  echo "Error: the run ended early"
+  quit 1
+end
+
 let half = rail / 2
 let low_level = 0.1 * rail
 let pass_rise = sentinel

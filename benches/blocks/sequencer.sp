@@ -83,10 +83,18 @@ Cclamp clamp 0 40f
 Xwloff_load 0 wloff 0 0 sg13_lv_nmos w=16u l=0.13u ng=32
 Cwloff wloff 0 60f
 
-.save v(clk) v(ready) v(clamp) v(biason) v(wle) v(hoff) v(wloff) v(rd0) v(vdd_seq) vsup#branch
+.save v(vbench) v(clk) v(ready) v(clamp) v(biason) v(wle) v(hoff) v(wloff) v(rd0) v(vdd_seq) vsup#branch
 
 .control
 tran 10p 230n
+
+* Fail on a run that stopped early
+let reached = -100
+meas tran reached find v(vbench) at=2.277e-07
+if reached = -100
+  echo "Error: the run ended early"
+  quit 1
+end
 linearize v(clk) v(ready) v(clamp) v(biason) v(wle) v(hoff) v(wloff) v(rd0) v(vdd_seq) vsup#branch
 
 * Read the supply at the pins

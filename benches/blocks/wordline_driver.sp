@@ -39,12 +39,21 @@ Xwwl_wire wwl 0 cparasitic c=12.8f
 Xrwl_gates 0 rwl 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=16
 Xrwl_wire rwl 0 cparasitic c=12.8f
 
-.save v(g) v(wwl) v(rwl) v(vddp) v(wloff)
+.save v(bench) v(g) v(wwl) v(rwl) v(vddp) v(wloff)
 .tran 20p 60e-9
 
 .control
 run
 let sentinel = -1
+
+* Fail on a run that stopped early
+let reached = -100
+meas tran reached find v(bench) at=5.94e-08
+if reached = -100
+  echo "Error: the run ended early"
+  quit 1
+end
+
 let half = rail / 2
 let high_level = 0.9 * rail
 let low_level = 0.1 * rail
