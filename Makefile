@@ -60,13 +60,14 @@ sequencer-test: sequencer-rtl sequencer-gate
 
 # Sign off every configuration, the drawn slice first since it is short
 SIGNOFF_CONFIGS = signoff/blerf8_column.toml signoff/blerf8.toml
+SIGNOFF_CORES ?= $(shell nproc)
 
 # Log each run's wall and CPU time, ngspice's included, since the README records them
 signoff: build
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  /usr/bin/time -f "signoff: $$config took %e s of wall time and %U s user plus %S s system CPU time" \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(SIGNOFF_CORES) $$config || status=1; \
 	done; exit $$status
 
 # Measure device leakage and drive at the corners that size the design

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Write the whole-macro benches (macro, power) from their access programs."""
 import random
+import re
 import sys
 from pathlib import Path
+
+import make_top
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10.0
@@ -143,7 +146,18 @@ def supply_ramp(start=0.5, stop=8.5, step=0.1):
     return "PWL(" + " ".join(points) + ")"
 
 
-def harness(title, program, ramp, lead=None):
+def flat_macro():
+    """The macro's own instances at the deck's top level, on the bench's pin nets.
+
+    The benches that set or probe the columns' inner nodes hold the macro this way, since the
+    sign-off maps a probe onto an extracted column only where the column is a top-level instance.
+    The lines come from the function that writes the macro's subcircuit, so the two cannot differ.
+    """
+    return [re.sub(r"\bVSS\b", "0", re.sub(r"\bVDD\b", "vdd_pin", line)) for line in make_top.body()]
+
+
+def harness(title, program, ramp, lead=None, flat=False):
+    dut = "" if flat else "xdut."
     supply = supply_ramp() if ramp else "DC {vdd}"
     pins = ("clk " + " ".join(f"wa{i}" for i in range(4)) + " " + " ".join(f"wd{i}" for i in range(16)) + " we "
             + " ".join(f"ra{i}" for i in range(4)) + " re pd " + " ".join(f"rd{i}" for i in range(16)) + " ready vdd_pin 0")
@@ -169,14 +183,14 @@ def harness(title, program, ramp, lead=None):
         *sources(program, lead),
         "",
         "* macro",
-        f"Xdut {pins} blerf8",
+        *(flat_macro() if flat else [f"Xdut {pins} blerf8"]),
         "",
         "* output loads",
     ]
     for name in [f"rd{i}" for i in range(16)] + ["ready"]:
         lines.append(f"Cload_{name} {name} 0 20f")
         lines.append(f"Xload_{name} {name}_load {name} vbench 0 sg13g2_inv_1")
-    lines += ["", ".save v(vbench) v(clk) v(pd) v(ready) v(xdut.vssa) v(xdut.vddp) i(vsupply) " + " ".join(f"v(rd{i})" for i in range(16))]
+    lines += ["", f".save v(vbench) v(clk) v(pd) v(ready) v({dut}vssa) v({dut}vddp) i(vsupply) " + " ".join(f"v(rd{i})" for i in range(16))]
     return lines
 
 
@@ -280,7 +294,7 @@ def sequencer_flops():
 
 
 def awake_conditions():
-    """Initial conditions that start the macro awake with the checkerboard stored.
+    """Initial conditions that start the macro, held flat, awake with the checkerboard stored.
 
     Each flip-flop's holding latch is forced: with CLK low a rising-edge flip-flop holds in its
     slave (net5 is Q) and a falling-edge one in its master (net6 is the inverse of Q). Each bit
@@ -292,13 +306,13 @@ def awake_conditions():
     for output, (instance, rising) in sequencer_flops().items():
         if output in AWAKE:
             level = AWAKE[output] if rising else 1 - AWAKE[output]
-            node = f"xdut.xsequencer.{instance}.{'net5' if rising else 'net6'}"
+            node = f"xsequencer.{instance}.{'net5' if rising else 'net6'}"
             lines.append(f".ic v({node})={{{'vdd' if level else 0}}}")
     for word in range(16):
         cells = []
         for bit in range(16):
             node = "q" if CHECKERBOARD[word] >> bit & 1 else "qb"
-            cells.append(f"v(xdut.xcol{bit}.x{word}.{node})={{vdd}}")
+            cells.append(f"v(xcol{bit}.x{word}.{node})={{vdd}}")
         lines.append(".ic " + " ".join(cells))
     return lines
 
@@ -343,18 +357,22 @@ def bits_lines(name, program, index, word):
 
 
 def rail_lines(sleep_start, sleep_end):
-    """VSSA and VDDP at the end of the sleep and at a tenth of it, so that settling shows."""
+    """VSSA and VDDP at the end of the sleep and at a tenth of it, so that settling shows.
+
+    The measures are named apart from the nodes, since a vector named like a node hides it.
+    """
     tenth = sleep_start + (sleep_end - sleep_start) / 10
     lines = []
     for rail in ("vssa", "vddp"):
         for label, time in (("", sleep_end), ("_tenth", tenth)):
-            lines += [f"let {rail}{label} = {MISSING}",
-                      f"meas tran {rail}{label} find v(xdut.{rail}) at={time:.1f}n",
-                      f"if {rail}{label} = {MISSING}",
+            level = f"{rail}{label}_level"
+            lines += [f"let {level} = {MISSING}",
+                      f"meas tran {level} find v({rail}) at={time:.1f}n",
+                      f"if {level} = {MISSING}",
                       f"  echo \"Error: {rail}{label} measure missing\"",
                       "  quit 1",
                       "end",
-                      f"let {rail}{label}_mv = {rail}{label} * 1e3",
+                      f"let {rail}{label}_mv = {level} * 1e3",
                       f"echo \"{rail}{label}_mv = $&{rail}{label}_mv\""]
     return lines
 
@@ -381,9 +399,9 @@ def wake():
     after = times[fall] - 1
     end = program.end()
 
-    lines = harness("Wake-up from the settled sleep state", program, ramp=False)
+    lines = harness("Wake-up from the settled sleep state", program, ramp=False, flat=True)
     lines += ["", "* awake start", *awake_conditions()]
-    lines += [".save v(xdut.biason) v(xdut.hoff) v(vdd_pin)", "", ".control",
+    lines += [".save v(biason) v(hoff) v(vdd_pin)", "", ".control",
               "* Bound the step through the sleep, since ngspice's smallest step is 1e-11 of the largest",
               f"tran {STEP_NS}n {end:.1f}n 0 {SETTLED_MAX_STEP_NS / 1e3:g}u",
               *early_stop_lines(end),
@@ -397,8 +415,8 @@ def wake():
               f"let vddp_settle = {MISSING}",
               "let vddp_target = 0.95 * vbench_level",
               f"meas tran ready_delay trig v(pd) val=$&half fall=1 td={after:.1f}n targ v(ready) val=$&half rise=1 td={after:.1f}n",
-              f"meas tran vssa_settle trig v(xdut.biason) val=$&half fall=1 td={after:.1f}n targ v(xdut.vssa) val=0.02 fall=1 td={after:.1f}n",
-              f"meas tran vddp_settle trig v(xdut.hoff) val=$&half fall=1 td={after:.1f}n targ v(xdut.vddp) val=$&vddp_target rise=1 td={after:.1f}n",
+              f"meas tran vssa_settle trig v(biason) val=$&half fall=1 td={after:.1f}n targ v(vssa) val=0.02 fall=1 td={after:.1f}n",
+              f"meas tran vddp_settle trig v(hoff) val=$&half fall=1 td={after:.1f}n targ v(vddp) val=$&vddp_target rise=1 td={after:.1f}n",
               f"meas tran vdd_lowest min v(vdd_pin) from={times[fall]:.1f}n to={times[first]:.1f}n",
               "if ready_delay = {0} or vssa_settle = {0} or vddp_settle = {0}".format(MISSING),
               "  echo \"Error: wake-up measure missing\"",
@@ -423,24 +441,24 @@ def sleep():
     _, restart = enter_settled_sleep(program)
     times = program.times()
     sleep_start = times[restart - 1] + PERIOD
-    end = sleep_start + SETTLED_SLEEP_NS
+    end = sleep_start + SETTLED_SLEEP_NS + 1
     window = SETTLED_SLEEP_NS / 10
 
-    lines = harness("Sleep current in the settled sleep state", program, ramp=False)
+    lines = harness("Sleep current in the settled sleep state", program, ramp=False, flat=True)
     lines += ["", "* awake start", *awake_conditions()]
     lines += ["", ".control",
               "* Bound the step through the sleep, since ngspice's smallest step is 1e-11 of the largest",
               f"tran {STEP_NS}n {end:.1f}n 0 {SETTLED_MAX_STEP_NS / 1e3:g}u",
               *early_stop_lines(end),
               "let supply_current = 1",
-              f"meas tran supply_current avg i(vsupply) from={end - window:.1f}n to={end:.1f}n",
+              f"meas tran supply_current avg i(vsupply) from={end - 1 - window:.1f}n to={end - 1:.1f}n",
               "if supply_current > 0",
               "  echo \"Error: supply current measure missing\"",
               "  quit 1",
               "end",
               "let idd_ua = -supply_current * 1e6",
               "echo \"idd_ua = $&idd_ua\"",
-              *rail_lines(sleep_start, end),
+              *rail_lines(sleep_start, end - 1),
               ".endc", ".end", ""]
     return lines
 
@@ -511,7 +529,7 @@ def setup():
     times = program.times()
     end = program.end()
 
-    lines = harness(f"Whole macro with inputs changing {SETUP_NS} ns before the edge", program, ramp=False, lead=SETUP_NS)
+    lines = harness(f"Whole macro with inputs changing {SETUP_NS} ns before the edge", program, ramp=False, lead=SETUP_NS, flat=True)
     lines += ["", "* awake start", *awake_conditions()]
     lines += ["", ".control",
               f"tran {STEP_NS}n {end:.1f}n 0 {MAX_STEP_NS}n",

@@ -8,8 +8,8 @@ OUT = Path(__file__).resolve().parent.parent / "benches" / "retention.sp"
 BUTTERFLY = "retention_butterfly.txt"
 BYPASS_OPEN_NS = 1.0
 SLEEP_MS = 100.0
-MAX_STEP_US = 250.0
-SWEEP_POINTS = 160
+MAX_STEP_US = 500.0
+SWEEP_POINTS = 100
 SWEEP_DELAY_MS = 0.1
 
 

@@ -242,8 +242,8 @@ def wake_timing(tmp_path, ready_delay_ns, ready_rises=True):
 
     deck = ["* wake timing known answers", "Vbench vbench 0 1.2", "Vpin vdd_pin 0 1.19",
             edge("pd", pd_fall, (1.2, 0)), edge("ready", pd_fall + ready_delay_ns, ready),
-            edge("xdut.biason", pd_fall + 10, (1.2, 0)), edge("xdut.vssa", pd_fall + 10.3, (0.3, 0)),
-            edge("xdut.hoff", pd_fall + 15, (1.2, 0)), edge("xdut.vddp", pd_fall + 19, (0.2, 1.2)),
+            edge("biason", pd_fall + 10, (1.2, 0)), edge("vssa", pd_fall + 10.3, (0.3, 0)),
+            edge("hoff", pd_fall + 15, (1.2, 0)), edge("vddp", pd_fall + 19, (0.2, 1.2)),
             ".control", f"tran 0.05n {pd_fall + 40:.1f}n 0 100u", "let vbench_level = 1.2", "let half = 0.6",
             *lines[start:stop], 'echo "ready_ns = $&ready_ns"', 'echo "vssa_settle_ns = $&vssa_settle_ns"',
             'echo "vddp_settle_ns = $&vddp_settle_ns"', ".endc", ".end"]
@@ -266,3 +266,36 @@ def test_wake_timing_known_answers(tmp_path):
 def test_wake_timing_refuses_a_falling_ready(tmp_path):
     print("READY that falls instead of rising")
     assert wake_timing(tmp_path, 20.4, ready_rises=False) is None
+
+
+# Macro held flat
+def test_flat_macro_matches_the_subcircuit():
+    print("comparing the flat macro with the blerf8 subcircuit")
+    subckt = (Path(__file__).resolve().parent.parent / "cells" / "blerf8.spice").read_text().split("\n")
+    start = next(i for i, line in enumerate(subckt) if line.startswith(".subckt blerf8 "))
+    stop = next(i for i, line in enumerate(subckt) if line.startswith(".ends blerf8"))
+    inside = [line for line in subckt[start + 1:stop] if line.startswith("X")]
+    flat = [line for line in make_benches.flat_macro() if line.startswith("X")]
+    assert len(flat) == len(inside) == 209
+    for mine, theirs in zip(flat, inside):
+        assert mine.split() == ["vdd_pin" if word == "VDD" else "0" if word == "VSS" else word for word in theirs.split()]
+    assert not any(word in ("VDD", "VSS") for line in flat for word in line.split())
+
+
+def test_flat_benches_reach_the_columns_at_top_level():
+    for name in ("wake", "sleep", "setup"):
+        print(f"looking for top-level column probes in the {name} bench")
+        text = "\n".join(make_benches.BENCHES[name]())
+        assert "xdut" not in text and "Xdut " not in text
+        assert "v(xcol0.x0.q)" in text and re.search(r"(?m)^Xcol15 ", text)
+
+
+def test_no_control_vector_hides_a_node():
+    print("comparing the flat benches' control vectors with the macro's nets")
+    nets = {word.lower() for line in make_benches.flat_macro() if line.startswith("X") for word in line.split()[1:-1]}
+    for name in ("wake", "sleep", "setup"):
+        text = "\n".join(make_benches.BENCHES[name]())
+        control = text[text.index(".control"):]
+        made = {found.lower() for found in re.findall(r"(?m)^\s*(?:let|meas tran)\s+(\w+)", control)}
+        made -= {"tran"}
+        assert not made & nets, (name, sorted(made & nets))

@@ -171,3 +171,14 @@ No figure moved by more than 0.83%, and the raw wordline and flip times by less 
 ## Not run
 
 No crossing was run with mismatch samples, and none with the extracted column slice: the column, read and write rows above are for the schematic column with its estimated wire loads, which the drawn slice has since replaced. The retention, wake, sleep, power and whole-macro benches were not run at the crossings.
+
+## Retention bench step
+
+The retention bench runs 150 times in sign-off. Its array settles for 100 ms with a bounded step, and the two halves are then swept by one slow ramp whose points the same bound sets. The bound was raised from 250 us (160 sweep points) to 500 us (100 points) after the comparison below, which reran two samples of the sign-off run of 2026-12-25 by hand with the larger bound: the worst sample of that run and one at ss.
+
+| Sample | snm_mv at 250 us | snm_mv at 500 us | VSSA at 100 ms and 10 ms (mV) | CPU time at 500 us |
+|---|---|---|---|---|
+| sf, sample 28 | 281.92 | 280.62 | 340.47 and 340.46 | 14.1 s |
+| ss, sample 3 | 351.59 | 349.83 | 295.68 and 295.63 | 14.2 s |
+
+The coarser sweep reads each margin up to 1.8 mV (0.5%) lower, so the row stays on the safe side, and VSSA is unchanged. A sample takes about a third less CPU time than the 21 s it took with the smaller bound.

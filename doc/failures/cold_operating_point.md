@@ -16,4 +16,4 @@ The rows that need this state at ss (wake_up, wake_first_read, the two own wake 
 
 ## Fix
 
-The benches no longer ask for an asleep operating point. The wake and sleep benches start from the awake macro, whose operating point converges at every corner with the flip-flops' holding nodes and each cell's high node set by `.ic`. They write a word, raise PD, let the sequencer enter sleep, stop CLK and sleep for 100 ms with the step bounded at 100 us, since ngspice's smallest step is 1e-11 of the largest. The retention bench starts its array awake with the bypass closed, opens the bypass at 1 ns and lets VSSA float up for 100 ms with the step bounded at 250 us. Each bench prints VSSA (and VDDP) at the end of the sleep and at a tenth of it. At ss, 1.08 V, -40 C (`scripts/run_deck.py`, schematic) the sleep bench read VSSA 299.6 mV at 10 ms and 299.5 mV at 100 ms, and the retention bench with seed 3 read 299.8 mV at both, with no cell lost. A rule that stops when VSSA moves by less than 1 mV/us was not used, because VSSA is flat in the first microseconds.
+The benches no longer ask for an asleep operating point. The wake and sleep benches start from the awake macro, whose operating point converges at every corner with the flip-flops' holding nodes and each cell's high node set by `.ic`. They write a word, raise PD, let the sequencer enter sleep, stop CLK and sleep for 100 ms with the step bounded at 100 us, since ngspice's smallest step is 1e-11 of the largest. The retention bench starts its array from known node voltages (each cell's two nodes, VSS on VSSA, the bypass closed) without an operating point, since some mismatch draws at ss, -40 C defeat even the awake array's, then opens the bypass at 1 ns and lets VSSA float up for 100 ms with the step bounded at 500 us. Each bench prints VSSA (and VDDP) at the end of the sleep and at a tenth of it. At ss, 1.08 V, -40 C (`scripts/run_deck.py`, schematic) the sleep bench read VSSA 299.6 mV at 10 ms and 299.5 mV at 100 ms, and the retention bench with seed 3 read 299.8 mV at both, with no cell lost. A rule that stops when VSSA moves by less than 1 mV/us was not used, because VSSA is flat in the first microseconds.
