@@ -18,6 +18,8 @@ SETTLED_MAX_STEP_NS = 100e3
 STEP_NS = 0.05
 MAX_STEP_NS = 1
 SETUP_NS = 0.4
+COLLAPSE_WINDOW_NS = (1e3, 200e3)
+COLLAPSE_SHARE = 0.05
 # A measure that fails keeps its old value, so each starts at a value no node can reach
 MISSING = -100
 POWER_PATTERN_SEED = 20261225
@@ -95,6 +97,22 @@ class Program:
         return self.times()[-1] + PERIOD
 
 
+def collapse_breakpoints():
+    """Delays after CLK stops at which the stopped clock holds a breakpoint, 5% of the time apart.
+
+    VDDP collapses within microseconds at the hot corners, where its MOS decoupling loses its
+    channel below threshold, and a step that had grown to a fifth of the time slept stopped the
+    run there with "Timestep too small". The breakpoints hold the step near 5% of the time slept
+    while the periphery collapses; a bound of 100 ns on the step for the whole 100 ms would cost
+    a million steps.
+    """
+    delays, delay = [], COLLAPSE_WINDOW_NS[0]
+    while delay < COLLAPSE_WINDOW_NS[1]:
+        delays.append(delay)
+        delay *= 1 + COLLAPSE_SHARE
+    return delays
+
+
 def pwl(points):
     return "PWL(" + " ".join(f"{time:.4f}n {value}" for time, value in points) + ")"
 
@@ -111,8 +129,10 @@ def sources(program, lead=None):
     times = program.times()
     lines = ["* clock source, stopped while asleep"]
     clock = [(0, 0)]
-    for time in times:
+    for index, time in enumerate(times):
         clock += [(time, 0), (time + EDGE, "{vdd}"), (time + PERIOD / 2, "{vdd}"), (time + PERIOD / 2 + EDGE, 0)]
+        if program.gaps.get(index + 1, 0) >= COLLAPSE_WINDOW_NS[1]:
+            clock += [(time + PERIOD + delay, 0) for delay in collapse_breakpoints()]
     lines.append(f"Vclk clk_source 0 {pwl(clock)}")
     lines.append("Xclk_driver clk clk_source vbench 0 sg13g2_buf_4")
     lines.append("")

@@ -299,3 +299,18 @@ def test_no_control_vector_hides_a_node():
         made = {found.lower() for found in re.findall(r"(?m)^\s*(?:let|meas tran)\s+(\w+)", control)}
         made -= {"tran"}
         assert not made & nets, (name, sorted(made & nets))
+
+
+def test_collapse_breakpoints_only_in_long_sleeps():
+    print("breakpoints of the stopped clock")
+    delays = make_benches.collapse_breakpoints()
+    assert delays[0] == pytest.approx(1000) and delays[1] == pytest.approx(1050)
+    assert all(b / a == pytest.approx(1.05) for a, b in zip(delays, delays[1:]))
+    assert delays[-1] < 200e3 <= delays[-1] * 1.05
+    clock = {name: next(line for line in make_benches.BENCHES[name]() if line.startswith("Vclk")) for name in ("macro", "sleep")}
+    # The macro bench's 1 us sleeps hold none, the 100 ms sleep holds every one
+    points = {name: len(re.findall(r"[\d.]+n ", line)) for name, line in clock.items()}
+    assert points["sleep"] == 1 + 4 * 4 + len(delays)
+    assert (points["macro"] - 1) % 4 == 0
+    for delay in (1000, 1050, delays[-1]):
+        assert f"{40 + make_benches.PERIOD + delay:.4f}n 0" in clock["sleep"], delay

@@ -2,7 +2,7 @@
 
 blerf8 is a 16-word by 16-bit register file with one write port and one read port, for IHP SG13G2 with sg13_lv devices. Its array is made of decoupled-read 8T cells: a read only turns on a two-transistor stack below the storage node, so it never disturbs the stored bit, and a write and a read of different words complete in the same cycle. A power-down mode keeps the data at a raised array source while the periphery is cut from the supply, and the macro wakes in two clock cycles.
 
-Every figure below names its source: "schematic" for a transistor-level simulation of the SPICE netlists with estimated wire loads, and the corner and bench that made it. No figure comes from an extracted layout yet, and there is no timed model yet.
+Every figure below names the run that made it and its source. "Extracted" means a transistor-level simulation in which the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads. "Schematic" means the SPICE netlists alone. There is no timed model yet. Unless a figure says otherwise, it comes from @RUN@.
 
 ## Operating conditions
 
@@ -12,6 +12,8 @@ Every figure below names its source: "schematic" for a transistor-level simulati
 | Temperature | -40 to 125 C |
 | Clock CLK | 100 MHz, 50% duty |
 | Devices | sg13_lv_nmos and sg13_lv_pmos only |
+
+The corners below are tt (1.2 V, 27 C), ss (1.08 V, -40 C, worst wire capacitance), ff (1.32 V, 125 C, best wire capacitance), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The read figures are also given at the other end of the temperature range.
 
 ## Pins
 
@@ -37,39 +39,27 @@ Each input pin drives only transistor gates, so its load is a few femtofarads.
 
 ## Timing
 
-The input latches close from the first stage of the clock, so the hold time at the pins is negative at every corner, and the benches change every input at the clock source's edge. The read is valid on RD within the access time after the rising edge. RD can show the previous value until then, because the read latch opens while the sense output still shows the precharged bitline.
+Every input, PD included, must be stable 0.4 ns before the rising edge of CLK, with edges of about 0.1 ns at the pins. The setup bench writes and reads six words with WA, WD, WE, RA, RE and PD all changing exactly 0.4 ns before their capturing edges, and gets every bit and both READY samples right at every corner (@SETUP@). Its sources change 0.4 ns before the clock source's edge, and CLK and the inputs pass through kit buffers (sg13g2_buf_4 and sg13g2_buf_1) with 100 ps edges at their inputs.
 
-Read access, CLK pin to RD at 50%, the slower of RD rising and RD falling, from the read bench in the sign-off run of 2026-12-25 (schematic). The read bench reads each word with the other 15 cells of its column holding the opposite value, and checks RD again at the next rising edge.
+The input latches close from the first stage of the clock, so their hold time at the pins is negative at every corner, and every other bench changes the inputs at the clock source's edge. PD goes straight to a kit flip-flop (sg13g2_dfrbpq_1) in the sequencer, so its setup and hold are that cell's. The kit's Liberty gives these, worst over both data edges and over its slews of 0.019 to 2.5 ns:
 
-| Corner | RD rising (ns) | RD falling (ns) | CLK to RWL at 90% (ns) |
+| Liberty corner | PD setup (ns) | PD hold (ns) | PD hold at the fastest slews (ns) |
 |---|---|---|---|
-| tt, 1.2 V, -40 C | 1.01 | 0.60 | 0.34 |
-| tt, 1.2 V, 125 C | 1.05 | 0.63 | 0.36 |
-| ss, 1.08 V, -40 C | 1.80 | 1.00 | 0.56 |
-| ss, 1.08 V, 125 C | 1.71 | 0.99 | 0.56 |
-| ff, 1.32 V, -40 C | 0.65 | 0.39 | 0.23 |
-| ff, 1.32 V, 125 C | 0.71 | 0.43 | 0.26 |
-| sf, 1.08 V, -40 C | 1.39 | 0.78 | 0.43 |
-| sf, 1.08 V, 125 C | 1.32 | 0.76 | 0.43 |
-| fs, 1.08 V, -40 C | 1.32 | 0.77 | 0.45 |
-| fs, 1.08 V, 125 C | 1.30 | 0.77 | 0.46 |
+| fast, 1.32 V, -40 C | 0.404 | 0.158 | -0.022 |
+| slow, 1.08 V, 125 C | 0.833 | 0.312 | -0.049 |
+| typical, 1.2 V, 25 C | 0.604 | 0.212 | -0.034 |
 
-The access time is at most 1.80 ns against the limit of 4.0 ns. The shortest CLK-to-RD delay is not reported yet. Until it is, treat RD as unknown from the rising edge to the access time.
+The worst setup needs the slowest PD edge and the worst hold the slowest CLK edge. With edges of about 0.1 ns, as in the benches, PD may change at the edge and needs the 0.4 ns setup above. Where PD or CLK reaches the macro with slower edges, allow the Liberty's figures, 0.83 ns of setup and 0.32 ns of hold at worst. With the benches' drivers at ff, 1.32 V, -40 C the flip-flop still captured the old PD with PD 57 ps ahead of CLK (crossing runs, `doc/crossings.md`).
 
-Setup and hold at the pins, from the input latch bench (`benches/blocks/latch.sp`, schematic, bisection on the data offset over both data edges). The address setup includes the decoder's settling, so that the old row gets no pulse above 10% of VDD and the new row reaches 90%.
+Read access is the time from CLK at 50% to RD valid at 50%, the slower of RD rising and RD falling. The output hold is the shortest time from CLK to RD leaving its old level (90% falling or 10% rising) over every read. RD can change twice in a read: the read latch opens while the sense output still shows the precharged bitline, so a read of a 1 after a 1 dips towards 0 for the time given as the dip. Treat RD as unknown from the output hold to the access time. The read bench reads each word with the other 15 cells of its column holding the opposite value, on the extracted slice with 14 further columns as loads on the read wordline, and checks RD again at the next rising edge.
 
-| Corner | Data setup (ns) | Address setup (ns) | Hold (ns) |
-|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.23 | 0.26 | -0.10 |
-| ss, 1.08 V, -40 C | 0.34 | 0.39 | -0.13 |
-| ff, 1.32 V, -40 C | 0.16 | 0.18 | -0.07 |
-| ff, 1.32 V, 125 C | 0.20 | 0.22 | -0.08 |
-| sf, 1.08 V, -40 C | 0.30 | 0.33 | -0.10 |
-| fs, 1.08 V, 125 C | 0.31 | 0.34 | -0.15 |
+| Corner | Access (ns) | RD rising (ns) | RD falling (ns) | Output hold (ns) | Dip (ns) | CLK to RWL at 90% (ns) |
+|---|---|---|---|---|---|---|
+@READ_TABLE@
 
-A whole-macro run with the inputs changing exactly one address setup time before the edge has not been made yet, so the address setup is a block-level figure.
+The access time is at most @READ_WORST@ ns against the specification's limit of 4.0 ns (stretch 3.0 ns). On the drawn slice alone, with the read bench at ss, 1.08 V, the column's own sign-off gives @COLUMN_READ@ (extracted).
 
-Write: the stored node crosses its complement at most 0.18 ns after the write wordline reaches 50% (ss, worst of 30 mismatch samples, write bench in the sign-off run), against the limit of 2.0 ns. The wordline is high for the 5 ns high phase.
+Write: the stored node crosses its complement at most @WRITE_WORST@ after the write wordline reaches 50%, worst of 30 mismatch samples at each corner (write bench, extracted), against the limit of 2.0 ns. The wordline is high for the 5 ns high phase.
 
 ## Power-down and wake-up
 
@@ -85,35 +75,40 @@ The sequencer samples PD at each rising edge. Every output is a flip-flop whose 
 
 With PD first seen high at edge n, READY falls at n, the wordlines are clamped at the fall of n, RD is clamped at n+1, the header turns off at the fall of n+1, and the footer's bypass opens at n+2, so the array's source floats up to the footer diode's voltage. With PD first seen low at edge m, the bypass closes at m, the header turns on at the fall of m, READY rises and the clamp releases at m+1, and the wordlines are enabled at the fall of m+1. The first access is accepted at m+2. If PD rises again at m+1, the entry wins and the clamp stays on.
 
-From the settled sleep state, wake bench in the sign-off run of 2026-12-25 (schematic). VSSA and VDDP are their levels when PD falls.
+The wake bench starts the macro awake with a checkerboard stored, writes a word, reads on the entry edge, lets the sequencer enter sleep and stops CLK for 100 ms, so that VSSA and VDDP settle. It then restarts CLK, lowers PD just after edge m-1, issues a write at m+1 (which must be ignored) and reads three different words in turn. VSSA and VDDP are given when PD falls and at a tenth of the sleep.
 
-| Corner | VSSA asleep (mV) | VDDP asleep (mV) | PD to READY (ns) | VSSA below 20 mV after the bypass closes (ns) | VDDP within 5% after the header turns on (ns) | VDD sag (%) |
-|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 240 | 22 | 20.26 | 0.23 | 3.97 | 1.38 |
-| ff, 1.32 V, 125 C | 313 | 21 | 20.18 | 0.23 | 3.76 | 1.56 |
-| sf, 1.08 V, -40 C | 303 | 129 | 20.32 | 0.31 | 4.44 | 1.17 |
-| fs, 1.08 V, 125 C | 246 | 38 | 20.33 | 0.33 | 5.92 | 1.05 |
+| Corner | VSSA asleep (mV) | VSSA at 10 ms (mV) | VDDP asleep (mV) | PD to READY (ns) | VSSA below 20 mV after the bypass closes (ns) | VDDP within 5% after the header turns on (ns) | VDD sag (%) |
+|---|---|---|---|---|---|---|---|
+@WAKE_TABLE@
 
-The first read after READY, a write issued at m+1 (ignored) and a read issued on the entry edge return all 16 bits correctly at each of these corners. At ss, 1.08 V, -40 C ngspice finds no operating point for the asleep macro, so that corner has no wake figure yet (`doc/failures/cold_operating_point.md`). The whole-macro bench does sleep and wake at ss.
+The first read after READY returns the word written before the sleep, the write issued at m+1 leaves its word unchanged, and the read issued on the entry edge is delivered, all 16 bits of each at every corner. VDDP collapses slowly at ss and sf, -40 C, where the periphery leaks least, and its level there is harmless.
 
-The hold margin of the cells at the sleep rail, with the source bias applied, is at least 280 mV (sf, worst of 30 samples) against the limit of 60 mV. VSSA settles between 199 and 358 mV over the samples at tt, ff, sf and fs.
+The hold margin of the cells at the sleep rail, with the source bias applied, is at least @RET_WORST@ (worst of 30 mismatch samples at each corner, retention bench, extracted), against the limit of 60 mV. Each sample settles its array for 100 ms with the bypass open and sweeps two cell halves at that VSSA.
+
+| Corner | Smallest margin (mV) | VSSA over the samples (mV) |
+|---|---|---|
+@RET_TABLE@
 
 ## Power
 
-Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 212 uW (2.1 pJ per cycle), against the limit of 400 uW (power bench in the sign-off run of 2026-12-25, averaged over 20 whole cycles, schematic).
+Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is @POWER@ against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted).
 
-Sleep current of the whole macro with CLK stopped, from the settled sleep state (sleep bench in the same run, schematic):
+Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted):
 
 | Corner | Supply current | VSSA (mV) | VDDP (mV) |
 |---|---|---|---|
-| tt, 1.2 V, 27 C | 0.011 uA | 240 | 23 |
-| ff, 1.32 V, 125 C | 2.34 uA | 313 | 21 |
-| sf, 1.08 V, -40 C | 0.002 uA | 303 | 131 |
-| fs, 1.08 V, 125 C | 0.38 uA | 246 | 39 |
+@SLEEP_TABLE@
 
-The limit is 3.0 uA at ff, 1.32 V, 125 C, and the stretch goal of 1.5 uA is not met. The sequencer and its clamp gates account for 1.26 uA of the figure at ff. The ss corner has no figure yet, for the reason given under wake-up.
+The limit is 3.0 uA at ff, 1.32 V, 125 C. @SLEEP_STRETCH@ The sequencer and its clamp gates account for 1.26 uA of the figure at ff (`doc/device_figures.md`).
+
+## Layout
+
+![Column slice](plots/column_layout.png)
+
+The column slice holds sixteen 8T cells in mirrored pairs of rows that share their VSSA rail and contact, the read precharge and keeper, the sense inverter and the write driver. It is drawn by `layout/blerf8_column.tcl` from the kit's device generators in Magic. It measures 4.42 um by 51.70 um, @AREA@ from the LVS check, about 10.7 um2 a bit with the row pitch of 2.42 um. It is clean in the kit's KLayout DRC and matches its schematic in netgen (@COLUMN_RUN@). Every n-well has a well tie to VDD and substrate ties on VSS lie in three rows, so every N+ area is within 20 um of one. The figure is made by `scripts/plot_layout.py` from that build, turned on its side.
 
 ## Differences from the plan
 
 - The PMOS n-wells of the input latches, clock, decoders, wordline drivers and read latches are tied to the periphery rail rather than to VDD, because these blocks have no VDD pin. They therefore get no reverse body bias while asleep. The header, which is tied to VDD, still sets the periphery's sleep current.
 - The sequencer and its 16 clamp gates draw 1.26 uA at ff, 1.32 V, 125 C, against 0.75 uA in the plan's budget. The budget is split again in `doc/device_figures.md`.
+- Supply power rose from 212 uW to about 325 uW once the top netlist carried an estimated wire load on every net (0.2 fF/um) and the power bench wrote every word before its window.
