@@ -131,7 +131,7 @@ The landed netlists and benches were read, and each case below was run at one co
    * - FC1
      - The wake, sleep and retention benches started from the asleep operating point, which ngspice does not find at ss, 1.08 V, -40 C, so six rows stood unproven there.
      - serious
-     - The wake and sleep benches start awake, enter sleep through the sequencer and sleep 100 ms with CLK stopped and the step bounded at 100 us. The retention bench starts its array from known node voltages without an operating point, opens the bypass and settles for 100 ms. Each prints VSSA (and VDDP) at the end of the sleep and at a tenth of it.
+     - The wake and sleep benches start awake, enter sleep through the sequencer and sleep 100 ms with CLK stopped and the step bounded at 100 us, with breakpoints 5% of the time slept apart while the periphery collapses. The retention bench starts its array from known node voltages without an operating point, opens the bypass and settles for 100 ms. Each prints VSSA (and VDDP) at the end of the sleep and at a tenth of it.
      - Wake, sleep and retention rows at all five corners. Covered.
    * - FC2
      - The top netlist had no clock or control wire loads, so the macro's latch clocks ran faster than the block benches' and the power row missed about 9%.
@@ -166,5 +166,5 @@ The landed netlists and benches were read, and each case below was run at one co
    * - FC8
      - Five whole-macro runs set the sign-off's floor of about 40 minutes on 8 cores.
      - minor
-     - The macro bench is listed first, the write bench steps at 20 ps, and the retention butterfly is one ramp inside the settling transient.
+     - The write bench steps at 20 ps, the retention butterfly is one ramp inside the settling transient with the step bounded at 500 us, each after a recorded comparison, and the sign-off runs on every core.
      - The README records the wall and CPU time of each sign-off run from its own logs. Covered.

@@ -32,13 +32,27 @@ The array and the sequencer run from VDD. The clock block, latches, decoders, dr
 
 ## Results
 
-The figures come from @RUN@. "Extracted" means that the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads. The datasheet (`doc/datasheet.md`) gives every figure by corner.
+The figures come from the clean-clone sign-off run of 2026-12-25 at commit 74ac561 (`.ci/run`, which calls `make test`). "Extracted" means that the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads. The datasheet (`doc/datasheet.md`) gives every figure by corner.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-@RESULTS_TABLE@
+| read_access | at most 4.0 ns | 1.74 ns | ss, -40 C | extracted | met at every corner and both temperatures (stretch 3.0 ns met) |
+| write_time (30 samples) | at most 2.0 ns | 0.20 ns | ss | extracted | met at every corner |
+| retention_snm (30 samples) | at least 60 mV | 281 mV | sf | schematic cell halves at the extracted array's VSSA | met at every corner |
+| macro_typical, macro | 512 bits | 512 bits | every corner | extracted | met |
+| wake_up | at most 25 ns | 20.41 ns | ss | extracted | met at every corner |
+| wake_first_read | 16 bits | 16 bits | every corner | extracted | met |
+| sleep_current | at most 3.0 uA | 2.34 uA | ff | extracted | met at every corner (stretch 1.5 uA missed) |
+| supply_power | at most 400 uW | 325 uW | tt | extracted | met |
+| read_access on the slice alone (`blerf8_column`) | at most 4.0 ns | 1.73 ns | ss, -40 C | extracted | met |
+| macro_addressing (own row) | 256 bits | 256 bits | tt | extracted | met |
+| wake_entry_read, wake_ignored_write (own rows) | 16 bits each | 16 and 16 | every corner | extracted | met |
+| setup_function, setup_ready (own rows) | 96 bits, 2 samples | 96 and 2 | every corner | extracted | met |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | RTL and gate level in Icarus | logic | met |
+| model_read_agreement | at most 15% | not built | | | pending |
+| flow_slack_slow, flow_slack_fast, flow_violations | slack at least 0, no violations | not built | | | pending |
 
-The column slice is 4.42 um by 51.70 um, @AREA@ from its LVS check, and is clean in DRC (`signoff/blerf8_column.toml`, `SIGNOFF PASS`).
+The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is clean in DRC (`signoff/blerf8_column.toml`, `SIGNOFF PASS`).
 
 ![Column slice](doc/plots/column_layout.png)
 
@@ -53,7 +67,7 @@ The column slice is 4.42 um by 51.70 um, @AREA@ from its LVS check, and is clean
 | `make crossings` | Each block's bench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`). |
 | `make leakage` | The device and kit-cell leakage figures that size the sleep budget. |
 
-`.ci/run` installs what the build needs and calls `make test`.
+`.ci/run` installs what the build needs and calls `make test`. The targets other than `make test` run the schematics through `scripts/run_deck.py`, and the schematic bit cell carries no wire loads now that the drawn slice has taken its place, so their read and write figures are slightly optimistic. The sign-off simulates the extracted slice.
 
 The build uses the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE and Verilog, Liberty, Magic's device generators), ngspice, Magic, netgen, KLayout, Yosys with its built-in `read_slang`, Icarus Verilog, Python 3 with NumPy and pytest, GNU time, and the `signoff` command. `scripts/plot_figures.py` and `scripts/plot_layout.py`, which draw the plots in `doc/plots/`, also need matplotlib and the klayout module, and are not part of CI.
 
@@ -65,13 +79,23 @@ Still open, in `signoff/pending`: the timed model and its agreement row, the seq
 
 ## Run times
 
-@TIMES@
+In the clean-clone sign-off run of 2026-12-25 at commit 74ac561 (`.ci/run`, which calls `make test`), on this project's 8-core machine, `signoff/blerf8_column.toml` took 0.8 min of wall time and 1 min of CPU time and `signoff/blerf8.toml` took 46.3 min of wall time and 341 min of CPU time, from the times that `make signoff` logs. The whole `.ci/run`, with the build and the unit tests, took 47.1 min.
 
-Each bench run is one ngspice thread. These are the slowest runs of each bench in that sign-off run, wall time on a fully loaded machine, which set the benches' time-outs in `signoff/blerf8.toml` at twice or more.
+That is over the aim of 45 minutes for CI by about 2 minutes. The five whole-macro runs of the macro bench, each over 30 minutes, and the address and power runs at typical set its length, and `signoff` starts them after the read, write and retention runs, which follow them in the specification's order of rows. The wake, sleep and setup benches, which reach the settled sleep state by transient and hold a whole-macro transient at every corner, added about 100 CPU-minutes to the first cut's 243.
+
+Each bench run is one ngspice thread. These are the slowest runs of each bench in that sign-off run, wall time on a fully loaded machine. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run.
 
 | Bench | Rows | Runs | Slowest run |
 |---|---|---|---|
-@BENCH_TIMES@
+| macro | macro_typical, macro | 5 | 38.1 min (ss) |
+| address | macro_addressing | 1 | 20.0 min (tt) |
+| power | supply_power | 1 | 22.2 min (tt) |
+| wake | wake_up, wake_first_read, wake_entry_read, wake_ignored_write | 5 | 7.5 min (ss) |
+| setup | setup_function, setup_ready | 5 | 6.7 min (sf) |
+| sleep | sleep_current | 5 | 4.2 min (ss) |
+| read | read_access | 10 | 1.1 min (ff, -40) |
+| retention | retention_snm | 150 | 21 s (tt sample 20) |
+| write | write_time | 150 | 5 s (ss sample 7) |
 
 ## Documents
 
