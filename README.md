@@ -81,7 +81,7 @@ Still open, in `signoff/pending`: the timed model and its agreement row, the seq
 
 In the clean-clone sign-off run of 2026-12-25 at commit 74ac561 (`.ci/run`, which calls `make test`), on this project's 8-core machine, `signoff/blerf8_column.toml` took 0.8 min of wall time and 1 min of CPU time and `signoff/blerf8.toml` took 46.3 min of wall time and 341 min of CPU time, from the times that `make signoff` logs. The whole `.ci/run`, with the build and the unit tests, took 47.1 min.
 
-That is over the aim of 45 minutes for CI by about 2 minutes. The five whole-macro runs of the macro bench, each over 30 minutes, and the address and power runs at typical set its length, and `signoff` starts them after the read, write and retention runs, which follow them in the specification's order of rows. The wake, sleep and setup benches, which reach the settled sleep state by transient and hold a whole-macro transient at every corner, added about 100 CPU-minutes to the first cut's 243.
+That is over the aim of 45 minutes for CI by about 2 minutes. The five runs of the macro bench, each over 30 minutes, and the address and power runs at typical set its length, and `signoff` starts them after the read, write and retention runs, which come first in the specification's order of rows. The CPU time rose from the first cut's 243 minutes to 341 with the new setup bench, the wake and sleep benches' transients into sleep at every corner (ss among them, which the first cut could not run), the power bench's 16 more cycles and the wire loads on every net.
 
 Each bench run is one ngspice thread. These are the slowest runs of each bench in that sign-off run, wall time on a fully loaded machine. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run.
 
