@@ -6,7 +6,7 @@ export PDK_ROOT
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all build macro test unit sequencer-test sequencer-rtl sequencer-gate signoff leakage blocks crossings check-generated clean layout
+.PHONY: all build macro test unit sequencer-test sequencer-rtl sequencer-gate signoff leakage blocks crossings check-generated clean layout model-corners sleep-temperature plots
 
 all: build
 
@@ -15,11 +15,14 @@ GENERATED_BENCHES = benches/macro.sp benches/address.sp benches/wake.sp benches/
 
 build: build/blerf8_sequencer.spice cells/blerf8.spice $(GENERATED_BENCHES) benches/retention.sp build/layout/blerf8_column.gds
 
-build/sequencer/blerf8_sequencer.v: rtl/blerf8_sequencer.sv scripts/synth_sequencer.tcl
-	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
+# Simulate the routed sequencer, since the flow adds a clock tree, port and hold buffers
+ROUTED_SEQUENCER = build/flow/results/ihp-sg13g2/blerf8_sequencer/base/6_final.v
 
-build/blerf8_sequencer.spice: build/sequencer/blerf8_sequencer.v scripts/sequencer_spice.py
-	$(PYTHON) scripts/sequencer_spice.py
+$(ROUTED_SEQUENCER): rtl/blerf8_sequencer.sv scripts/flow_sequencer.sh $(wildcard flow/*)
+	scripts/flow_sequencer.sh build/flow
+
+build/blerf8_sequencer.spice: $(ROUTED_SEQUENCER) scripts/sequencer_spice.py
+	$(PYTHON) scripts/sequencer_spice.py --verilog $(ROUTED_SEQUENCER)
 
 cells/blerf8.spice: scripts/make_top.py
 	$(PYTHON) scripts/make_top.py
@@ -37,7 +40,7 @@ macro: build
 # Run everything that CI runs
 test: build unit signoff
 
-unit:
+unit: model-test
 	$(PYTHON) -m pytest -q tests
 
 # Run the sequencer's self-checking bench on the RTL and on the synthesised netlist
@@ -45,10 +48,12 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 SEQUENCER_MODELS = $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
 build/sequencer/rtl.vvp: tests/sequencer_tb.sv rtl/blerf8_sequencer.sv
+	mkdir -p build/sequencer
 	iverilog -g2012 -o $@ tests/sequencer_tb.sv rtl/blerf8_sequencer.sv $(SEQUENCER_MODELS) 2>build/sequencer/rtl.iverilog.log
 
-build/sequencer/gate.vvp: tests/sequencer_tb.sv build/sequencer/blerf8_sequencer.v
-	iverilog -g2012 -DGATE -o $@ tests/sequencer_tb.sv build/sequencer/blerf8_sequencer.v $(SEQUENCER_MODELS) 2>build/sequencer/gate.iverilog.log
+build/sequencer/gate.vvp: tests/sequencer_tb.sv $(ROUTED_SEQUENCER)
+	mkdir -p build/sequencer
+	iverilog -g2012 -DGATE -o $@ tests/sequencer_tb.sv $(ROUTED_SEQUENCER) $(SEQUENCER_MODELS) 2>build/sequencer/gate.iverilog.log
 
 sequencer-rtl: build/sequencer/rtl.vvp
 	vvp -n build/sequencer/rtl.vvp
@@ -57,6 +62,76 @@ sequencer-gate: build/sequencer/gate.vvp
 	vvp -n build/sequencer/gate.vvp
 
 sequencer-test: sequencer-rtl sequencer-gate
+
+# Take the sequencer through the stock OpenROAD flow and print its slack and route figures
+FLOW_RUN ?= build/flow
+
+.PHONY: flow
+flow:
+	scripts/flow_sequencer.sh $(FLOW_RUN)
+
+# Test the timed model against round parameters, where every expected time is exact
+# The second set puts the holds below zero and the clamp after RD_MIN.
+MODEL_RUNS := build/model
+MODEL_SEED ?= 1
+MODEL_CYCLES ?= 200000
+MODEL_COMPILE = iverilog -g2012 -Wall -Imodel
+model_round = -DBLERF8_RD_MIN_NS=1.0 -DBLERF8_RD_MAX_NS=3.0 -DBLERF8_READY_NS=0.5 -DBLERF8_CLAMP_NS=$(1) \
+  -DBLERF8_SETUP_NS=0.4 -DBLERF8_HOLD_NS=$(2) -DBLERF8_PD_SETUP_NS=0.6 -DBLERF8_PD_HOLD_NS=$(3) \
+  -DBLERF8_SLEEP_UA=1.5 -DBLERF8_CORNER='"tt"'
+MODEL_ROUND = $(call model_round,0.7,0.1,0.2)
+MODEL_ROUND_LATE = $(call model_round,1.5,-0.1,-0.1) -DMODEL_TB_LATE_SET
+
+# Run a simulation, keep its output with the exit status last, and check for the lines given
+model_run = { vvp -n $(1); echo "exit = $$?"; } 2>&1 | tee $(2); \
+  for line in 'exit = 0' $(3); do grep -qxF "$$line" $(2) || { echo "model-test: FAIL, no line '$$line' in $(2)"; exit 1; }; done
+model_fails = { vvp -n $(1); echo "exit = $$?"; } >$(2) 2>&1; \
+  if grep -qx 'exit = 0' $(2) || ! grep -qF $(3) $(2); then echo "model-test: FAIL, $(1) should stop with $(3), see $(2)"; exit 1; fi
+
+.PHONY: model-test model-random
+model-test:
+	@mkdir -p $(MODEL_RUNS)
+	@echo "model-test: testbench, round set"
+	@$(MODEL_COMPILE) $(MODEL_ROUND) -o $(MODEL_RUNS)/tb.vvp tests/model_tb.sv model/blerf8.sv
+	@$(call model_run,$(MODEL_RUNS)/tb.vvp,$(MODEL_RUNS)/tb.log,'model_failures = 0')
+	@echo "model-test: testbench, round set with holds below zero and a late clamp"
+	@$(MODEL_COMPILE) $(MODEL_ROUND_LATE) -o $(MODEL_RUNS)/tb_late.vvp tests/model_tb.sv model/blerf8.sv
+	@$(call model_run,$(MODEL_RUNS)/tb_late.vvp,$(MODEL_RUNS)/tb_late.log,'model_failures = 0')
+	@echo "model-test: read measure on the model, round set"
+	@$(MODEL_COMPILE) $(MODEL_ROUND) -o $(MODEL_RUNS)/read.vvp benches/model_read.sv model/blerf8.sv
+	@$(call model_run,$(MODEL_RUNS)/read.vvp,$(MODEL_RUNS)/read.log,'model_access_ns = 3.000' 'model_shortest_ns = 1.000')
+	@echo "model-test: read measure on stand-ins with unequal reads in both orders"
+	@for stub in 1 2; do \
+	  iverilog -g2012 -Wall -DMODEL_STUB=$$stub -o $(MODEL_RUNS)/stub$$stub.vvp benches/model_read.sv tests/model_tb_stub.sv || exit 1; \
+	  $(call model_run,$(MODEL_RUNS)/stub$$stub.vvp,$(MODEL_RUNS)/stub$$stub.log,'model_access_ns = 3.000' 'model_shortest_ns = 1.000'); \
+	done
+	@echo "model-test: read measure on stand-ins with a wrong, an unknown and a missing read"
+	@for stub in 3 4 5; do \
+	  iverilog -g2012 -Wall -DMODEL_STUB=$$stub -o $(MODEL_RUNS)/stub$$stub.vvp benches/model_read.sv tests/model_tb_stub.sv || exit 1; \
+	done
+	@$(call model_fails,$(MODEL_RUNS)/stub3.vvp,$(MODEL_RUNS)/stub3.log,'read 3 at 110.000 ns: RD = 5b3c')
+	@$(call model_fails,$(MODEL_RUNS)/stub4.vvp,$(MODEL_RUNS)/stub4.log,'read 3 at 110.000 ns: RD = xxxx')
+	@$(call model_fails,$(MODEL_RUNS)/stub5.vvp,$(MODEL_RUNS)/stub5.log,'read 3 at 110.000 ns: RD did not change')
+	@echo "model-test: model from the corner file, and with power pins"
+	@$(MODEL_COMPILE) -o $(MODEL_RUNS)/corner.vvp benches/model_read.sv model/blerf8.sv
+	@$(call model_run,$(MODEL_RUNS)/corner.vvp,$(MODEL_RUNS)/corner.log,)
+	@$(MODEL_COMPILE) -DUSE_POWER_PINS $(MODEL_ROUND) -o $(MODEL_RUNS)/power_pins.vvp model/blerf8.sv
+	@echo "model-test: incomplete or inconsistent defines must stop the compile"
+	@for defines in '-DBLERF8_RD_MAX_NS=3.0' '-DBLERF8_SLEEP_UA=1.5'; do \
+	  if $(MODEL_COMPILE) $$defines -o $(MODEL_RUNS)/partial.vvp model/blerf8.sv >$(MODEL_RUNS)/partial.log 2>&1 \
+	    || ! grep -q 'timing defines are missing' $(MODEL_RUNS)/partial.log; then \
+	    echo "model-test: FAIL, $$defines compiled"; exit 1; fi; \
+	done
+	@if $(MODEL_COMPILE) $(subst RD_MIN_NS=1.0,RD_MIN_NS=4.0,$(MODEL_ROUND)) -o $(MODEL_RUNS)/swapped.vvp model/blerf8.sv \
+	  >$(MODEL_RUNS)/swapped.log 2>&1 || ! grep -q 'at most RD_MAX_NS' $(MODEL_RUNS)/swapped.log; then \
+	  echo "model-test: FAIL, RD_MIN_NS above RD_MAX_NS compiled"; exit 1; fi
+	@echo "model-test: pass"
+
+# Run the long random record, not part of CI
+model-random:
+	@mkdir -p $(MODEL_RUNS)
+	@$(MODEL_COMPILE) $(MODEL_ROUND) -o $(MODEL_RUNS)/random.vvp tests/model_tb_random.sv model/blerf8.sv
+	@$(call model_run,$(MODEL_RUNS)/random.vvp +seed=$(MODEL_SEED) +cycles=$(MODEL_CYCLES),$(MODEL_RUNS)/random-$(MODEL_SEED).log,'model_random_mismatches = 0')
 
 # Sign off every configuration, the drawn slice first since it is short
 SIGNOFF_CONFIGS = signoff/blerf8_column.toml signoff/blerf8.toml
@@ -134,3 +209,20 @@ layout: build/layout/blerf8_column.gds
 build/layout/blerf8_column.gds: layout/blerf8_column.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/blerf8_column.tcl </dev/null
 	test -f $@
+
+# Run the model bench at every corner and write the model's corner file
+model-corners: build
+	$(PYTHON) scripts/make_model_corners.py
+
+# Sweep the sleep bench over temperature at the typical and fast corners
+SLEEP_SWEEP := build/sleep-temperature
+sleep-temperature: build
+	signoff sim signoff/blerf8.toml sleep --corner tt,ff --at temp=-40,0,27,85,125 -j 2 --out $(SLEEP_SWEEP)
+
+# Draw the datasheet's plots from a sign-off run (RUN) and the sleep sweep
+RUN ?= build/signoff/blerf8
+plots:
+	$(PYTHON) scripts/plot_figures.py read $(RUN)/spec/read/ss_temp_-40/read_waves.txt doc/plots/read_ss.png
+	$(PYTHON) scripts/plot_figures.py wake $(RUN)/spec/wake/tt/wake_waves.txt doc/plots/wake_tt.png
+	$(PYTHON) scripts/plot_figures.py butterfly $(BUTTERFLY) doc/plots/butterfly_worst.png
+	$(PYTHON) scripts/plot_figures.py sleep $(SLEEP_SWEEP)/spec/values.csv doc/plots/sleep_temperature.png

@@ -159,6 +159,9 @@ Xrdb_load rdb_load rdb bench 0 sg13g2_inv_1
 run
 let sentinel = -1
 
+* Keep the waveforms for the datasheet's plot
+wrdata read_waves.txt v(clk) v(rwl3) v(rle) v(rda) v(rdb)
+
 * Fail on a run that stopped early
 let reached = sentinel
 meas tran reached find v(bench) at=60.5e-9

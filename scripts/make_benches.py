@@ -299,18 +299,44 @@ AWAKE = {"pd_1": 0, "pd_2": 0, "READY": 1, "CLAMP": 0, "BIASON": 0, "WLE": 1, "H
 
 
 def sequencer_flops():
-    """{output net: (instance, clocked on the rising edge)} of the synthesised sequencer's flip-flops."""
+    """{register: (instance, clocked on the rising edge)} of the routed sequencer's flip-flops.
+
+    A register is named by the net that its output reaches through buffers, and its edge by
+    the number of inverters between its clock pin and CLK, so the clock tree's buffers and
+    the port buffers that the flow adds are followed.
+    """
     if not SEQUENCER_NETLIST.is_file():
         raise SystemExit(f"make_benches: {SEQUENCER_NETLIST} is missing; build the sequencer first")
+    instances = [line.split() for line in SEQUENCER_NETLIST.read_text().split("\n") if line[:1] in ("X", "x")]
+    drivers = {}
+    for words in instances:
+        kind = re.fullmatch(r"sg13g2_(buf|inv)_\d+", words[-1])
+        if kind:
+            drivers[words[1]] = (words[2], kind.group(1) == "inv")
     flops = {}
-    for line in SEQUENCER_NETLIST.read_text().split("\n"):
-        words = line.split()
-        if words and words[-1] == "sg13g2_dfrbpq_1":
+    for words in instances:
+        if words[-1] == "sg13g2_dfrbpq_1":
             instance, output, clock = words[0], words[1], words[2]
-            flops[output] = (instance.lower(), clock == "CLK")
+            names = [output] + [net for net, (source, inverted) in drivers.items()
+                                if source == output and not inverted]
+            register = next((name for name in names if name in AWAKE), output)
+            flops[register] = (instance.lower(), clock_is_rising(clock, drivers))
     if missing := set(AWAKE) - set(flops):
         raise SystemExit(f"make_benches: the sequencer netlist has no flip-flop for {', '.join(sorted(missing))}")
     return flops
+
+
+def clock_is_rising(net, drivers):
+    """Whether a clock pin's net follows CLK, through buffers and an even number of inverters."""
+    inverted = False
+    for _ in range(len(drivers) + 1):
+        if net == "CLK":
+            return not inverted
+        if net not in drivers:
+            raise SystemExit(f"make_benches: clock net {net} is not driven from CLK by a buffer or inverter")
+        net, flip = drivers[net]
+        inverted ^= flip
+    raise SystemExit(f"make_benches: clock net {net} is in a loop")
 
 
 def awake_conditions():
@@ -445,7 +471,9 @@ def wake():
               "let ready_ns = ready_delay * 1e9",
               "let vssa_settle_ns = vssa_settle * 1e9",
               "let vddp_settle_ns = vddp_settle * 1e9",
-              "let vdd_droop_pct = (1 - vdd_lowest / vbench_level) * 100"]
+              "let vdd_droop_pct = (1 - vdd_lowest / vbench_level) * 100",
+              "* Keep the waveforms for the datasheet's plot",
+              "wrdata wake_waves.txt v(clk) v(pd) v(ready) v(vssa) v(vddp) v(rd3)"]
     for name, index, word in (("entry_read", entry, CHECKERBOARD[6]), ("first_read", first, BEFORE_SLEEP[1]),
                               ("ignored_write", ignored, CHECKERBOARD[5]), ("later_read", later, CHECKERBOARD[6])):
         lines += bits_lines(name, program, index, word)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the synthesised sequencer as an ngspice subcircuit of kit cells.
+"""Write the routed sequencer as an ngspice subcircuit of kit cells.
 
 Usage: sequencer_spice.py [--verilog FILE] [--cells FILE] [--out FILE]
 """
@@ -111,7 +111,7 @@ def convert(verilog, ports):
 def main():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     parser = argparse.ArgumentParser()
-    parser.add_argument("--verilog", default=ROOT / "build" / "sequencer" / f"{MODULE}.v")
+    parser.add_argument("--verilog", default=ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / MODULE / "base" / "6_final.v")
     parser.add_argument("--cells", default=f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     parser.add_argument("--out", default=ROOT / "build" / f"{MODULE}.spice")
     args = parser.parse_args()

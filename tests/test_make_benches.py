@@ -314,3 +314,51 @@ def test_collapse_breakpoints_only_in_long_sleeps():
     assert (points["macro"] - 1) % 4 == 0
     for delay in (1000, 1050, delays[-1]):
         assert f"{40 + make_benches.PERIOD + delay:.4f}n 0" in clock["sleep"], delay
+
+
+ROUTED = """.subckt blerf8_sequencer CLK PD READY CLAMP WLE WLOFF HOFF BIASON VDD VSS
+Xtree0 clk0 CLK VDD VSS sg13g2_buf_2
+Xtree1 clk1 clk0 VDD VSS sg13g2_buf_2
+Xinv_a clkn clk1 VDD VSS sg13g2_inv_1
+Xinv_b clkm clk1 VDD VSS sg13g2_inv_1
+Xpd_1__DFF_P pd_1 clk1 PD tie VDD VSS sg13g2_dfrbpq_1
+Xpd_2__DFF_P pd_2 clk1 pd_1 tie VDD VSS sg13g2_dfrbpq_1
+XREADY__DFF_P net13 clk1 d1 tie VDD VSS sg13g2_dfrbpq_1
+Xout_ready READY net13 VDD VSS sg13g2_buf_1
+XCLAMP__DFF_P CLAMP clk0 d2 tie VDD VSS sg13g2_dfrbpq_1
+XBIASON__DFF_P net10 CLK d3 tie VDD VSS sg13g2_dfrbpq_1
+Xout_bias BIASON net10 VDD VSS sg13g2_buf_1
+XWLE__DFF_N net14 clkn net13 tie VDD VSS sg13g2_dfrbpq_1
+Xout_wle WLE net14 VDD VSS sg13g2_buf_1
+Xwloff WLOFF net14 VDD VSS sg13g2_inv_1
+XHOFF__DFF_N HOFF clkm d4 tie VDD VSS sg13g2_dfrbpq_1
+.ends blerf8_sequencer
+"""
+
+
+def test_routed_flops_named_through_port_buffers_and_timed_through_the_tree(tmp_path, monkeypatch):
+    netlist = tmp_path / "sequencer.spice"
+    netlist.write_text(ROUTED)
+    monkeypatch.setattr(make_benches, "SEQUENCER_NETLIST", netlist)
+    flops = make_benches.sequencer_flops()
+    assert flops["READY"] == ("xready__dff_p", True)
+    assert flops["BIASON"] == ("xbiason__dff_p", True)
+    assert flops["WLE"] == ("xwle__dff_n", False)
+    assert flops["HOFF"] == ("xhoff__dff_n", False)
+    assert flops["pd_2"] == ("xpd_2__dff_p", True)
+
+
+def test_routed_flop_with_a_clock_from_nowhere_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "sequencer.spice"
+    netlist.write_text(ROUTED.replace("Xinv_b clkm clk1", "Xinv_b clkm stray"))
+    monkeypatch.setattr(make_benches, "SEQUENCER_NETLIST", netlist)
+    with pytest.raises(SystemExit):
+        make_benches.sequencer_flops()
+
+
+def test_routed_flop_missing_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "sequencer.spice"
+    netlist.write_text(ROUTED.replace("Xout_ready READY net13", "Xout_ready READY_X net13"))
+    monkeypatch.setattr(make_benches, "SEQUENCER_NETLIST", netlist)
+    with pytest.raises(SystemExit):
+        make_benches.sequencer_flops()
