@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Per-corner parameters of the blerf8 model"""
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -52,18 +51,16 @@ def main():
     if "tt" not in names:
         sys.exit("make_model_corners: the specification has no tt corner")
     RUNS.mkdir(parents=True, exist_ok=True)
+    print(f"make_model_corners: model bench at {', '.join(names)}", flush=True)
+    log = RUNS / "signoff.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", ",".join(names), "-j", "2",
+                                 "--out", str(RUNS / "sim")], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     corners = {}
     for name in names:
-        print(f"make_model_corners: model bench at {name}", flush=True)
-        log = RUNS / f"{name}.log"
-        with open(log, "w") as handle:
-            result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", name],
-                                    cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-        run = ROOT / "build" / "signoff" / "blerf8.sim.model" / "spec" / "model" / name
-        source = run / "blerf8_params.svh"
+        source = RUNS / "sim" / "spec" / "model" / name / "blerf8_params.svh"
         if result.returncode != 0 or not source.is_file():
             sys.exit(f"make_model_corners: the model bench failed at {name}, see {log}")
-        shutil.copy(source, RUNS / f"{name}.svh")
         corners[name] = parameters(source.read_text())
     OUT.write_text(render(corners))
     print(f"make_model_corners: wrote {OUT.relative_to(ROOT)}")

@@ -102,8 +102,9 @@ def prepare(run, header, netlist):
     for path in (Path(header), Path(netlist), kit):
         if not path.is_file():
             raise BenchError(f"no file {path}")
-    shutil.copy(header, run / "header.spice")
-    shutil.copy(netlist, run / "netlist.spice")
+    for source, name in ((Path(header), "header.spice"), (Path(netlist), "netlist.spice")):
+        if source.resolve() != (run / name).resolve():
+            shutil.copy(source, run / name)
     (run / "stdcells.spice").write_text(kit_cells(kit.read_text(), Path(netlist).read_text()))
 
 
