@@ -225,4 +225,4 @@ plots:
 	$(PYTHON) scripts/plot_figures.py read $(RUN)/spec/read/ss_temp_-40/read_waves.txt doc/plots/read_ss.png
 	$(PYTHON) scripts/plot_figures.py wake $(RUN)/spec/wake/tt/wake_waves.txt doc/plots/wake_tt.png
 	$(PYTHON) scripts/plot_figures.py butterfly $(BUTTERFLY) doc/plots/butterfly_worst.png
-	$(PYTHON) scripts/plot_figures.py sleep $(SLEEP_SWEEP)/spec/values.csv doc/plots/sleep_temperature.png
+	$(PYTHON) scripts/plot_figures.py sleep $(SLEEP_SWEEP)/spec/sleep doc/plots/sleep_temperature.png

@@ -299,14 +299,15 @@ echo "fall_ns = $&fall_ns"
 echo "rwl_ns = $&rwl_ns"
 echo "delayed_margin_ns = $&delayed_margin_ns"
 echo "read_errors = $&errors"
-if errors > 0 or delayed_margin_ns < 0
-  echo "access_ns = 99"
-  echo "Error: read data changed before the next edge"
-  quit 1
-end
 let access_ns = max(rise_ns, fall_ns)
 if dip_valid > 0
   let access_ns = max(access_ns, dip_valid * 1e9)
+end
+
+* Count a wrong read, or a delayed clock out of order, as an access longer than any cycle
+if errors > 0 or delayed_margin_ns < 0
+  echo "read data changed before the next edge, or the delayed clock is out of order"
+  let access_ns = 99
 end
 echo "access_ns = $&access_ns"
 .endc

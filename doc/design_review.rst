@@ -44,12 +44,12 @@ First review
      - At ss, 1.08 V, -40 C VSSA rises by under 20 mV in 1 us, so a bench that sleeps for 1 us never sees the settled VSSA, and a weak bypass or a slow VDDP ramp passes.
      - serious
      - The wake and sleep benches start from the settled sleep state of their corner and print VSSA and VDDP when PD falls.
-     - Wake and sleep benches at every corner. Covered at tt, ff, sf and fs. At ss, 1.08 V, -40 C ngspice finds no asleep operating point, so that corner is open and listed in ``signoff/pending``.
+     - Wake and sleep benches at every corner. Covered, at ss, 1.08 V, -40 C through the transient entry into sleep (FC1).
    * - DR7
      - RD shows the previous value for up to 1.3 ns at the start of a read of a bit that discharges RBL twice in a row.
      - minor
      - The model drives X from the shortest to the longest CLK-to-RD delay, and the datasheet states both.
-     - Model bench. Open, the model is not built yet.
+     - ``make model-test`` checks that RD is X exactly from RD_MIN_NS to RD_MAX_NS, and the model bench composes both delays from stages and agrees with the read bench within 1.4% at tt (model_read_agreement). Covered.
    * - DR8
      - A two-cycle PD pulse switched the header, and re-entry at m+1 both raised and lowered READY.
      - minor
@@ -112,7 +112,7 @@ Second review
      - The model and the macro disagreed on writes around power-down: the write at edge n completes, and writes at m and m+1 are ignored.
      - serious
      - Writes are forbidden from the edge that first samples PD high until an edge that samples READY high. The model drives X on RD for all of them and stores only what the macro stores.
-     - Model bench. Open, the model is not built yet. The rule is in the port table of the datasheet.
+     - ``make model-test`` checks that a write while READY is low leaves its word and drives RD X, and two random records of 200000 cycles with about 24000 refused accesses each found no mismatch (``doc/model.md``). The wake bench checks the same write on transistors (own row wake_ignored_write). Covered.
 
 Review of the first cut
 -----------------------

@@ -4,11 +4,11 @@
 Usage: plot_figures.py read FILE OUT.png
        plot_figures.py wake FILE OUT.png
        plot_figures.py butterfly FILE OUT.png
-       plot_figures.py sleep VALUES.csv OUT.png
+       plot_figures.py sleep SWEEP_FOLDER OUT.png
 """
-import csv
 import re
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -85,27 +85,33 @@ def butterfly(path, out):
     print(f"plot_figures: wrote {out}")
 
 
-def sleep_points(path):
-    """Sleep current by process corner and temperature from a sign-off values table."""
+def sleep_points(folder):
+    """Sleep current by process corner and temperature from the run folders of a sweep.
+
+    A run that printed no current is returned as None, so the plot marks it.
+    """
     points = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] != "sleep_current":
-                continue
-            match = re.match(r"^(\w+)\s+temp=(-?[\d.]+)$", row["where"].strip())
-            if not match:
-                sys.exit(f"plot_figures: unreadable place {row['where']!r} in {path}")
-            points.setdefault(match.group(1), []).append((float(match.group(2)), float(row["value"])))
+    for run in sorted(Path(folder).glob("*_temp_*")):
+        match = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)", run.name)
+        if not match:
+            sys.exit(f"plot_figures: unreadable run folder {run}")
+        log = run / "run.log"
+        found = re.findall(r"^idd_ua\s*=\s*(\S+)", log.read_text(), re.M) if log.is_file() else []
+        points.setdefault(match.group(1), []).append((float(match.group(2)), float(found[-1]) if found else None))
     if not points:
-        sys.exit(f"plot_figures: no sleep_current rows in {path}")
+        sys.exit(f"plot_figures: no sweep runs in {folder}")
     return {corner: sorted(values) for corner, values in points.items()}
 
 
-def sleep(path, out):
+def sleep(folder, out):
     figure, axes = plt.subplots(figsize=(4.8, 3.4), dpi=100)
-    for corner, values in sleep_points(path).items():
-        temps, currents = zip(*values)
-        axes.semilogy(temps, currents, marker="o", label=corner)
+    for corner, values in sleep_points(folder).items():
+        done = [(temp, current) for temp, current in values if current is not None]
+        line, = axes.semilogy(*zip(*done), marker="o", label=corner)
+        for temp, current in values:
+            if current is None:
+                axes.axvline(temp, color=line.get_color(), linewidth=1, linestyle=":")
+                print(f"plot_figures: {corner} at {temp:g} C gave no current, marked by a dotted line")
     axes.axhline(3.0, color="red", linewidth=1, linestyle="--", label="limit")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("sleep current (uA)")

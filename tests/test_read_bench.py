@@ -19,7 +19,7 @@ def step(start, old, new):
     return [(start, old), (start + EDGE, new)]
 
 
-def run(tmp_path, rise=(1.2, 1.3), dip=True, drop=None):
+def run(tmp_path, rise=(1.2, 1.3), dip=True, drop=None, replace=None):
     """Run the read bench's control block on sources that stand for the macro's nets.
 
     CLK crosses half at 10.05, 20.05, ... ns. RD A reads 0, 1, 0, 1, 1 and RD B the opposite;
@@ -38,6 +38,7 @@ def run(tmp_path, rise=(1.2, 1.3), dip=True, drop=None):
         "pchb": [(0, HIGH)] + step(25.5, HIGH, 0) + step(30.1, 0, HIGH) + step(45.5, HIGH, 0),
         "le": [(0, HIGH)] + step(20.1, HIGH, 0) + step(25.6, 0, HIGH) + step(40.1, HIGH, 0) + step(45.6, 0, HIGH),
     }
+    sources.update(replace or {})
     lines = ["* read bench measures on known edges", f".csparam rail={HIGH}", f"Vbench bench 0 {HIGH}",
              f"Vclk clk 0 PULSE(0 {HIGH} 10n 0.1n 0.1n 4.9n 10n)"]
     lines += [f"V{name} {name} 0 {ramp(points)}" for name, points in sources.items() if name != drop]
@@ -83,3 +84,11 @@ def test_missing_output_fails(tmp_path):
     code, figures = run(tmp_path, drop="rdb")
     assert code != 0
     assert "access_ns" not in figures and "hold_ns" not in figures
+
+
+def test_wrong_read_counts_as_an_access_beyond_the_cycle(tmp_path):
+    print("RD B rises again at 27 ns, before the edge at 30 ns, so the first read of a 0 is lost")
+    rdb = [(0, HIGH)] + step(20.75, HIGH, 0) + step(27.0, 0, HIGH) + step(40.8, HIGH, 0)
+    code, figures = run(tmp_path, replace={"rdb": rdb})
+    assert code == 0
+    assert figures["access_ns"] == 99

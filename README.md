@@ -2,7 +2,7 @@
 
 blerf8 is a 16-word by 16-bit register file hard macro with one write port and one independent read port, for IHP SG13G2 on sg13_lv devices. It is built on the decoupled-read 8T bit cell, so a read never disturbs a stored bit. A power-down mode raises the array's source through a diode footer and cuts the periphery from the supply with a PMOS header, keeping every bit. The macro wakes from power-down to READY in two clock cycles, about 20.4 ns at 100 MHz.
 
-Every block is a hand-written SPICE subcircuit simulated in ngspice on the kit's models. The column slice is drawn in Magic, and its extraction stands in for every column in the benches. The only logic, the power-down sequencer with its RD clamp gates, is SystemVerilog synthesised to sg13g2 standard cells and simulated on the kit's cell netlists.
+Every block is a hand-written SPICE subcircuit simulated in ngspice on the kit's models. The column slice is drawn in Magic, and its extraction stands in for every column in the benches. The only logic, the power-down sequencer with its RD clamp gates, is SystemVerilog taken through the stock OpenROAD flow on sg13g2 standard cells, and its routed netlist is simulated on the kit's cell netlists. A timed SystemVerilog model (`model/blerf8.sv`) takes its delays, setup and hold and sleep current at each corner from block simulations, for chip simulations.
 
 ## Block diagram
 
@@ -32,7 +32,7 @@ The array and the sequencer run from VDD. The clock block, latches, decoders, dr
 
 ## Results
 
-The figures come from the clean-clone sign-off run of 2026-12-25 at commit 74ac561 (`.ci/run`, which calls `make test`). "Extracted" means that the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads. The datasheet (`doc/datasheet.md`) gives every figure by corner.
+The figures come from the clean-clone sign-off run of 2026-12-25 at commit f447e9b (`.ci/run`, which calls `make test`). "Extracted" means that the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads and the sequencer as its routed netlist. "Model" is the timed SystemVerilog model and the block simulations that give its figures. The datasheet (`doc/datasheet.md`) gives every figure by corner.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -40,17 +40,19 @@ The figures come from the clean-clone sign-off run of 2026-12-25 at commit 74ac5
 | write_time (30 samples) | at most 2.0 ns | 0.20 ns | ss | extracted | met at every corner |
 | retention_snm (30 samples) | at least 60 mV | 281 mV | sf | schematic cell halves at the extracted array's VSSA | met at every corner |
 | macro_typical, macro | 512 bits | 512 bits | every corner | extracted | met |
-| wake_up | at most 25 ns | 20.41 ns | ss | extracted | met at every corner |
+| wake_up | at most 25 ns | 20.73 ns | ss | extracted | met at every corner |
 | wake_first_read | 16 bits | 16 bits | every corner | extracted | met |
-| sleep_current | at most 3.0 uA | 2.34 uA | ff | extracted | met at every corner (stretch 1.5 uA missed) |
-| supply_power | at most 400 uW | 325 uW | tt | extracted | met |
+| sleep_current | at most 3.0 uA | 2.73 uA | ff | extracted | met at every corner (stretch 1.5 uA missed) |
+| supply_power | at most 400 uW | 335 uW | tt | extracted | met |
+| model_read_agreement | at most 15% | 1.37% | tt | model against extracted | met (1.8% at worst over the five corners in `make model-corners`) |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | RTL and routed netlist in Icarus | logic | met |
+| flow_slack_slow, flow_slack_fast | slack at least 0 | 0.184 ns, 0.077 ns | slow and fast Liberty | routed sequencer | met |
+| flow_violations | 0 | 0 | | routed sequencer | met |
 | read_access on the slice alone (`blerf8_column`) | at most 4.0 ns | 1.73 ns | ss, -40 C | extracted | met |
 | macro_addressing (own row) | 256 bits | 256 bits | tt | extracted | met |
 | wake_entry_read, wake_ignored_write (own rows) | 16 bits each | 16 and 16 | every corner | extracted | met |
 | setup_function, setup_ready (own rows) | 96 bits, 2 samples | 96 and 2 | every corner | extracted | met |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | RTL and gate level in Icarus | logic | met |
-| model_read_agreement | at most 15% | not built | | | pending |
-| flow_slack_slow, flow_slack_fast, flow_violations | slack at least 0, no violations | not built | | | pending |
+| Planted faults | each fails its check | «FAULTS» | | | «FAULTSSTATUS» |
 
 The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is clean in DRC (`signoff/blerf8_column.toml`, `SIGNOFF PASS`).
 
@@ -60,8 +62,14 @@ The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is c
 
 | Command | What it does |
 |---|---|
-| `make test` | What CI runs: builds everything (sequencer, top netlist, benches, the drawn slice), runs the unit tests, and `signoff run` on every configuration in `signoff/`. |
+| `make test` | What CI runs: builds everything (the sequencer through the OpenROAD flow, top netlist, benches, the drawn slice), runs the unit tests and the model's Icarus tests, and `signoff run` on every configuration in `signoff/`. |
 | `make layout` | Draws the column slice in Magic into `build/layout/`. |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow into `build/flow` and prints its slack and routing figures (`doc/flow.md`). |
+| `make model-test` | The timed model's tests in Icarus, each with a known answer (`doc/model.md`). |
+| `make model-random` | A 200000-cycle random run of the model against a reference array, outside CI (`MODEL_SEED=N`). |
+| `make model-corners` | Runs the model bench at every corner and writes `model/blerf8_corners.svh`. |
+| `make sleep-temperature` | The sleep bench at tt and ff from -40 C to 125 C, outside CI. |
+| `make plots` | Draws the datasheet's plots from a sign-off run (`RUN=`, `BUTTERFLY=`) and the sleep sweep. |
 | `make macro` | The whole-macro bench at typical on the schematic (`CORNER=ss` and so on for another corner). |
 | `make blocks` | Each block's own bench at one corner, on the schematic. |
 | `make crossings` | Each block's bench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`). |
@@ -69,13 +77,13 @@ The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is c
 
 `.ci/run` installs what the build needs and calls `make test`. The targets other than `make test` run the schematics through `scripts/run_deck.py`, and the schematic bit cell carries no wire loads now that the drawn slice has taken its place, so their read and write figures are slightly optimistic. The sign-off simulates the extracted slice.
 
-The build uses the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE and Verilog, Liberty, Magic's device generators), ngspice, Magic, netgen, KLayout, Yosys with its built-in `read_slang`, Icarus Verilog, Python 3 with NumPy and pytest, GNU time, and the `signoff` command. `scripts/plot_figures.py` and `scripts/plot_layout.py`, which draw the plots in `doc/plots/`, also need matplotlib and the klayout module, and are not part of CI.
+The build uses the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE and Verilog, Liberty, Magic's device generators), the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD and Yosys (its built-in `read_slang`), ngspice, Magic, netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, GNU time, and the `signoff` command. `scripts/plot_figures.py` and `scripts/plot_layout.py`, which draw the plots in `doc/plots/`, also need matplotlib and the klayout module, and are not part of CI.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every figure against the specification's limits at each corner and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. `signoff/blerf8.toml` (the whole macro, kind models) includes the locked limits in `signoff/blerf8.limits.toml`, and `signoff/blerf8_column.toml` (the drawn slice, kind analog) includes `signoff/blerf8_column.limits.toml`.
 
-Still open, in `signoff/pending`: the timed model and its agreement row, the sequencer's OpenROAD flow and its three rows, and the two planted circuit faults. The own script for the kit rules LU.b and wide-line spacing is not written: the project writes no check that the sign-off makes, and the sign-off's DRC check runs the kit's deck, which holds these rules.
+The one item left in `signoff/pending` is the own script for the kit rules LU.b and wide-line spacing on the drawn slice, which is not written. The project writes no check that the sign-off makes, and the sign-off's DRC check runs the kit's deck, which holds these rules. Nothing under it fails, so it prints no failure, but it keeps the macro's verdict from a release.
 
 ## Run times
 
@@ -99,7 +107,10 @@ Each bench run is one ngspice thread. These are the slowest runs of each bench i
 
 ## Documents
 
-- `doc/datasheet.md`: ports, access rules, timing, power-down sequence, power and layout, with the figures by corner.
+- `doc/datasheet.md`: ports, access rules, timing, power-down sequence, power, the timed model, the sequencer's flow, the planted faults and layout, with the figures by corner.
+- `doc/model.md`: how to compile the timed model, what it checks, and its random record.
+- `doc/model_blocks.md`: the block simulations that give the model its setup, hold, READY, clamp and sleep figures.
+- `doc/flow.md`: the sequencer's OpenROAD flow, its constraints and settings.
 - `doc/design_review.rst`: the review findings and the tests that cover them.
 - `doc/crossings.md`: each block's bench at the crossings of the specification's ranges, and the comparisons behind the benches' time steps.
 - `doc/device_figures.md`: measured device and cell leakage, and the sleep budget split from it.

@@ -2,7 +2,7 @@
 
 blerf8 is a 16-word by 16-bit register file with one write port and one read port, for IHP SG13G2 with sg13_lv devices. Its array is made of decoupled-read 8T cells: a read only turns on a two-transistor stack below the storage node, so it never disturbs the stored bit, and a write and a read of different words complete in the same cycle. A power-down mode keeps the data at a raised array source while the periphery is cut from the supply, and the macro wakes in two clock cycles.
 
-Every figure below names the run that made it and its source. "Extracted" means a transistor-level simulation in which the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads. "Schematic" means the SPICE netlists alone. There is no timed model yet. Unless a figure says otherwise, it comes from the clean-clone sign-off run of 2026-12-25 at commit 74ac561 (`.ci/run`, which calls `make test`).
+Every figure below names the run that made it and its source. "Extracted" means a transistor-level simulation in which the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads and the sequencer as its routed netlist of kit cells. "Schematic" means the SPICE netlists alone. "Model" means the timed SystemVerilog model, or the block simulations that give it its figures. Unless a figure says otherwise, it comes from the clean-clone sign-off run of 2026-12-25 at commit f447e9b (`.ci/run`, which calls `make test`), and it is extracted.
 
 ## Operating conditions
 
@@ -41,15 +41,17 @@ Each input pin drives only transistor gates, so its load is a few femtofarads.
 
 Every input, PD included, must be stable 0.4 ns before the rising edge of CLK, with edges of about 0.1 ns at the pins. The setup bench writes and reads six words with WA, WD, WE, RA, RE and PD all changing exactly 0.4 ns before their capturing edges, and reads 96 of 96 bits right, with both READY samples, at every corner. Its sources change 0.4 ns before the clock source's edge, and CLK and the inputs pass through kit buffers (sg13g2_buf_4 and sg13g2_buf_1) with 100 ps edges at their inputs.
 
-The input latches close from the first stage of the clock, so their hold time at the pins is negative at every corner, and every other bench changes the inputs at the clock source's edge. PD goes straight to a kit flip-flop (sg13g2_dfrbpq_1) in the sequencer, so its setup and hold are that cell's. The kit's Liberty gives these, worst over both data edges and over its slews of 0.019 to 2.5 ns:
+The input latches close from the first stage of the clock, so their hold time at the pins is negative at every corner, and every other bench changes the inputs at the clock source's edge. PD goes through a port buffer and hold buffers of the routed sequencer to a kit flip-flop (sg13g2_dfrbpq_1). The setup and hold that the model bench finds by bisection on one input latch and on that flip-flop, each with the macro's clock and loads, are these (source: model, `make model-corners` at commit f447e9b):
 
-| Liberty corner | PD setup (ns) | PD hold (ns) | PD hold at the fastest slews (ns) |
-|---|---|---|---|
-| fast, 1.32 V, -40 C | 0.404 | 0.158 | -0.022 |
-| slow, 1.08 V, 125 C | 0.833 | 0.312 | -0.049 |
-| typical, 1.2 V, 25 C | 0.604 | 0.212 | -0.034 |
+| Corner | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.23 | -0.10 | 0.21 | -0.19 |
+| ss, 1.08 V, -40 C | 0.33 | -0.14 | 0.34 | -0.32 |
+| ff, 1.32 V, 125 C | 0.19 | -0.08 | 0.15 | -0.13 |
+| sf, 1.08 V, -40 C | 0.28 | -0.10 | 0.27 | -0.22 |
+| fs, 1.08 V, 125 C | 0.29 | -0.14 | 0.27 | -0.25 |
 
-The worst setup needs the slowest PD edge and the worst hold the slowest CLK edge. With edges of about 0.1 ns, as in the benches, PD may change at the edge and needs the 0.4 ns setup above. Where PD or CLK reaches the macro with slower edges, allow the Liberty's figures, 0.83 ns of setup and 0.32 ns of hold at worst. With the benches' drivers at ff, 1.32 V, -40 C the flip-flop still captured the old PD with PD 57 ps ahead of CLK (crossing runs, `doc/crossings.md`).
+Every figure lies inside the 0.4 ns of setup and the zero hold that the access rules ask for. OpenSTA on the routed sequencer with the kit's slow Liberty (1.08 V, 125 C, a corner outside the specification's) needs PD 0.51 ns ahead of the edge (`doc/flow.md`). Where PD or CLK reaches the macro with edges much slower than 0.1 ns, allow that figure.
 
 Read access is the time from CLK at 50% to RD valid at 50%, the slower of RD rising and RD falling. The output hold is the shortest time from CLK to RD leaving its old level (90% falling or 10% rising) over every read. RD can change twice in a read: the read latch opens while the sense output still shows the precharged bitline, so a read of a 1 after a 1 dips towards 0 for the time given as the dip. Treat RD as unknown from the output hold to the access time. The read bench reads each word with the other 15 cells of its column holding the opposite value, on the extracted slice with 14 further columns as loads on the read wordline, and checks RD again at the next rising edge.
 
@@ -67,6 +69,10 @@ Read access is the time from CLK at 50% to RD valid at 50%, the slower of RD ris
 | fs, 1.08 V, 125 C | 1.28 | 1.28 | 0.77 | 0.72 | 0.63 | 0.46 |
 
 The access time is at most 1.74 ns against the specification's limit of 4.0 ns (stretch 3.0 ns). On the drawn slice alone, with the read bench at ss, 1.08 V, the column's own sign-off gives 1.73 ns at -40 C and 1.66 ns at 125 C (extracted).
+
+![Read of row 3 at ss, 1.08 V, -40 C](plots/read_ss.png)
+
+The plot shows the read bench's run at ss, 1.08 V, -40 C in that sign-off run (extracted): RWL and the read latch clock rise about 0.5 ns after CLK, RD b falls as soon as the latch opens onto the precharged sense output, and RD a rises when the bitline has discharged, 1.74 ns after CLK. It is drawn by `scripts/plot_figures.py` (`make plots`) from the waveforms that the read bench writes.
 
 Write: the stored node crosses its complement at most 0.20 ns (ss) after the write wordline reaches 50%, worst of 30 mismatch samples at each corner (write bench, extracted), against the limit of 2.0 ns. The wordline is high for the 5 ns high phase.
 
@@ -88,15 +94,19 @@ The wake bench starts the macro awake with a checkerboard stored, writes a word,
 
 | Corner | VSSA asleep (mV) | VSSA at 10 ms (mV) | VDDP asleep (mV) | PD to READY (ns) | VSSA below 20 mV after the bypass closes (ns) | VDDP within 5% after the header turns on (ns) | VDD sag (%) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 239 | 239 | 22 | 20.26 | 0.40 | 4.08 | 1.38 |
-| ss, 1.08 V, -40 C | 296 | 295 | 247 | 20.41 | 0.63 | 5.07 | 1.03 |
-| ff, 1.32 V, 125 C | 313 | 313 | 21 | 20.19 | 0.39 | 3.82 | 1.56 |
-| sf, 1.08 V, -40 C | 299 | 299 | 131 | 20.31 | 0.53 | 4.62 | 1.17 |
-| fs, 1.08 V, 125 C | 246 | 246 | 39 | 20.33 | 0.54 | 6.00 | 1.05 |
+| tt, 1.2 V, 27 C | 239 | 239 | 22 | 20.46 | 0.40 | 4.09 | 1.38 |
+| ss, 1.08 V, -40 C | 296 | 295 | 247 | 20.73 | 0.62 | 4.86 | 1.03 |
+| ff, 1.32 V, 125 C | 313 | 313 | 21 | 20.34 | 0.40 | 3.83 | 1.56 |
+| sf, 1.08 V, -40 C | 299 | 299 | 131 | 20.57 | 0.54 | 4.69 | 1.17 |
+| fs, 1.08 V, 125 C | 246 | 246 | 39 | 20.59 | 0.54 | 6.01 | 1.05 |
 
 The first read after READY returns the word written before the sleep, the write issued at m+1 leaves its word unchanged, and the read issued on the entry edge is delivered, all 16 bits of each at every corner. VDDP collapses slowly at ss and sf, -40 C, where the periphery leaks least, and its level there is harmless.
 
-The hold margin of the cells at the sleep rail, with the source bias applied, is at least 281 mV, at sf (worst of 30 mismatch samples at each corner, retention bench), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA.
+![Wake-up at tt](plots/wake_tt.png)
+
+The plot shows the wake bench's run at tt in that sign-off run (extracted), from PD falling after 100 ms asleep. The bypass closes at the next edge and VSSA returns to VSS within 0.4 ns, the header turns on at the falling edge after it and VDDP is back within 4 ns, READY rises 20.46 ns after PD falls, and RD[3] carries the reads of the three words after it. RD changes once before the first read, because the read latches lost their contents asleep.
+
+The hold margin of the cells at the sleep rail, with the source bias applied, is at least 281 mV, at sf (worst of 30 mismatch samples at each corner, retention bench), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA. The source of these figures is the schematic cell halves at the extracted array's VSSA.
 
 | Corner | Smallest margin (mV) | VSSA over the samples (mV) |
 |---|---|---|
@@ -106,30 +116,85 @@ The hold margin of the cells at the sleep rail, with the source bias applied, is
 | sf, 1.08 V, -40 C | 281 | 254 to 340 |
 | fs, 1.08 V, 125 C | 300 | 209 to 284 |
 
+![Butterfly of the worst sample](plots/butterfly_worst.png)
+
+The plot is the butterfly of the worst sample, sf sample 28 of that sign-off run, at a VSSA of 340 mV with 1.08 V on the cells.
+
 ## Power
 
-Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 325 uW (3.2 pJ per cycle, 320 of 320 read bits correct) against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted).
+Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 335 uW (3.3 pJ per cycle, 320 of 320 read bits correct) against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted).
 
-Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted):
+Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` at commit f447e9b):
 
-| Corner | Supply current | VSSA (mV) | VDDP (mV) |
-|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.0108 uA | 239 | 23 |
-| ss, 1.08 V, -40 C | 0.000418 uA | 296 | 248 |
-| ff, 1.32 V, 125 C | 2.34 uA | 313 | 22 |
-| sf, 1.08 V, -40 C | 0.00201 uA | 299 | 132 |
-| fs, 1.08 V, 125 C | 0.38 uA | 246 | 40 |
+| Corner | Supply current (uA) | VSSA (mV) | VDDP (mV) | Model: array, header, sequencer (uA) | Model sum (uA) |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.0130 | 239 | 23 | 0.00266, 0.00138, 0.00901 | 0.0130 |
+| ss, 1.08 V, -40 C | 0.000523 | 296 | 248 | 0.0000841, 0.0000404, 0.000420 | 0.000545 |
+| ff, 1.32 V, 125 C | 2.73 | 313 | 22 | 0.672, 0.387, 1.68 | 2.74 |
+| sf, 1.08 V, -40 C | 0.00252 | 299 | 132 | 0.000280, 0.000279, 0.00204 | 0.00260 |
+| fs, 1.08 V, 125 C | 0.432 | 246 | 40 | 0.150, 0.0946, 0.192 | 0.436 |
 
-The limit is 3.0 uA at ff, 1.32 V, 125 C. The stretch goal of 1.5 uA is not met (2.34 uA). The sequencer and its clamp gates account for 1.26 uA of the figure at ff (`doc/device_figures.md`).
+The limit is 3.0 uA at ff, 1.32 V, 125 C, met with 2.73 uA. The stretch goal of 1.5 uA is not met. The routed sequencer and its clamp gates draw 1.68 uA of it, more than the 1.26 uA of the synthesised netlist before the flow added its clock tree, port and hold buffers (`doc/device_figures.md` has the earlier split). The model's header figure holds VDDP at 0 V, so it is an upper bound.
+
+Sleep current against temperature, from `make sleep-temperature` at commit f447e9b (sleep bench, extracted):
+
+| Temperature (C) | tt, 1.2 V (uA) | ff, 1.32 V, best wires (uA) |
+|---|---|---|
+| -40 | 0.00349 | 0.0232 |
+| 0 | 0.00634 | no figure (the run stopped) |
+| 27 | 0.0130 | 0.110 |
+| 85 | 0.116 | 0.756 |
+| 125 | 0.552 | 2.73 |
+
+The run at ff, 0 C stopped 298 us into the sleep with "Timestep too small" and gave no figure (`doc/failures/sleep_sweep_ff_cold.md`). It stays in the sweep as a miss, and the plot marks it with a dotted line.
+
+![Sleep current against temperature](plots/sleep_temperature.png)
+
+## Timed model
+
+`model/blerf8.sv` is a timed SystemVerilog model of the macro for chip simulations, with the same pins. It stores the 16 words and follows the sequencer's equations, drives RD unknown from the shortest to the longest CLK-to-RD delay of every read, and drives X where the macro gives no defined result: a read or write while READY is low, a read and a write of the same word in one cycle, and any setup or hold violation, PD included. It reports its sleep current while asleep. `doc/model.md` tells you how to compile it and what it checks.
+
+Its parameters at each corner come from the model bench, which simulates blocks on their own with their real loads and never reads another bench's output. The read access is composed of three stages: CLK through the clock block, read decoder and wordline driver to RWL, RWL through the extracted column slice to the sense output, and the sense output through the read latch, the route and the clamp gate into the output load. A 0 read after a 1 is timed from CLK through the read latch clock instead, since RD falls as soon as the latch opens onto the precharged sense output. Input and PD setup and hold come from bisections on one input latch and on the sequencer's first flip-flop, READY and the clamp from the routed sequencer with its loads, and the sleep current from the array with its footer, the header and the sequencer, each settled 100 ms (`doc/model_blocks.md`). The bench then runs the model in Icarus with these figures, measures its CLK-to-RD and compares it with the read bench on transistors at the same corner.
+
+The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at commit f447e9b. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last three columns compare the model's access time with the whole read path on transistors in the same runs.
+
+| Corner | Shortest CLK to RD (ns) | Access (ns) | CLK to READY (ns) | CLK to RD clamped (ns) | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) | Sleep (uA) | Access on transistors (ns) | Model error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.58 | 0.99 | 0.43 | 0.56 | 0.23 | -0.10 | 0.21 | -0.19 | 0.0131 | 1.00 | 1.4 |
+| ss, 1.08 V, -40 C | 0.96 | 1.71 | 0.69 | 0.89 | 0.33 | -0.14 | 0.34 | -0.32 | 0.000545 | 1.74 | 1.8 |
+| ff, 1.32 V, 125 C | 0.41 | 0.70 | 0.31 | 0.41 | 0.19 | -0.08 | 0.15 | -0.13 | 2.74 | 0.71 | 1.4 |
+| sf, 1.08 V, -40 C | 0.74 | 1.33 | 0.54 | 0.71 | 0.28 | -0.10 | 0.27 | -0.22 | 0.0026 | 1.36 | 1.8 |
+| fs, 1.08 V, 125 C | 0.73 | 1.26 | 0.56 | 0.71 | 0.29 | -0.14 | 0.27 | -0.25 | 0.436 | 1.28 | 1.7 |
+
+The model's access time agrees with the transistors within 1.8% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave 1.37% in the run of commit f447e9b (model_read_agreement). The shortest CLK-to-RD of the model (0.58 ns at tt) and the read bench's output hold (0.57 ns) differ by less than 10 ps at every corner.
+
+Two records run on the model outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
+
+## Sequencer place and route
+
+The sequencer and its 16 RD clamp gates are taken through the stock OpenROAD flow for ihp-sg13g2 by `scripts/flow_sequencer.sh`, with a 100 MHz clock, 5% derates and repair at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. In the run of commit f447e9b the worst slack, of setup and hold, is 0.184 ns at the slow corner and 0.077 ns at the fast one, and the router left no violation. The routed block holds 53 cells on a die of 98.3 um square. The flow adds a clock tree, port buffers, hold buffers on PD and two buffers that split the clamp net, so the benches simulate the routed netlist rather than the synthesised one (`doc/flow.md`).
+
+## Planted faults
+
+The sign-off applies each of these patches to a copy of the project and requires the named check to fail. Each patch is a slip that a designer could make, and its first lines say that it is a deliberate test bug.
+
+| Fault | Patch | Fails |
+|---|---|---|
+| The read latch's clocked input devices take each other's clock phase, so the latch passes the precharged sense output and the read data is lost | `tests/faults/read_latch_clock_swapped.patch` | read_access (read bench, which counts a wrong read as 99 ns). The model bench stops on it too, since its output stage finds no read. |
+| The header switch is drawn at the kit's minimum channel length instead of 0.5 um, so its off-state leakage at ff is about ten times larger | `tests/faults/header_minimum_length.patch` | sleep_current (4.69 uA at ff in a `signoff sim` run of the patched copy, against 3.0 uA) |
+| The layout leaves out the VSS via of the read stacks | `tests/faults/layout_read_source_via.patch` | LVS of the column slice |
+| The sequencer sets the RD clamp from the last PD sample alone | `tests/faults/sequencer_clamp_p1.patch` | sequencer_bench (Icarus) |
+
+«FAULTS»
 
 ## Layout
 
 ![Column slice](plots/column_layout.png)
 
-The column slice holds sixteen 8T cells in mirrored pairs of rows that share their VSSA rail and contact, the read precharge and keeper, the sense inverter and the write driver. It is drawn by `layout/blerf8_column.tcl` from the kit's device generators in Magic. It measures 4.42 um by 51.70 um, 228.51 um2 from the LVS check, about 10.7 um2 a bit with the row pitch of 2.42 um. It is clean in the kit's KLayout DRC and matches its schematic in netgen (the column's own sign-off in the same run, `SIGNOFF PASS`). Every n-well has a well tie to VDD and substrate ties on VSS lie in three rows, so every N+ area is within 20 um of one. The figure is made by `scripts/plot_layout.py` from that build, turned on its side.
+The column slice holds sixteen 8T cells in mirrored pairs of rows that share their VSSA rail and contact, the read precharge and keeper, the sense inverter and the write driver. It is drawn by `layout/blerf8_column.tcl` from the kit's device generators in Magic. It measures 4.42 um by 51.70 um, 228.51 um2 from the LVS check, about 10.7 um2 a bit with the row pitch of 2.42 um. It is clean in the kit's KLayout DRC and matches its schematic in netgen (the column's own sign-off in the same run, `SIGNOFF PASS`). Every n-well has a well tie to VDD and substrate ties on VSS lie in three rows, so every N+ area is within 20 um of one. The figure is made by `scripts/plot_layout.py` from the build of commit 74ac561, turned on its side. The layout script has not changed since.
 
 ## Differences from the plan
 
 - The PMOS n-wells of the input latches, clock, decoders, wordline drivers and read latches are tied to the periphery rail rather than to VDD, because these blocks have no VDD pin. They therefore get no reverse body bias while asleep. The header, which is tied to VDD, still sets the periphery's sleep current.
-- The sequencer and its 16 clamp gates draw 1.26 uA at ff, 1.32 V, 125 C, against 0.75 uA in the plan's budget. The budget is split again in `doc/device_figures.md`.
-- Supply power rose from 212 uW to about 325 uW once the top netlist carried an estimated wire load on every net (0.2 fF/um) and the power bench wrote every word before its window.
+- The routed sequencer and its 16 clamp gates draw 1.68 uA at ff, 1.32 V, 125 C (model bench), against 0.75 uA in the plan's budget. The synthesised netlist drew 1.26 uA, and the budget was split again from that in `doc/device_figures.md`.
+- Supply power rose from 212 uW to about 325 uW once the top netlist carried an estimated wire load on every net (0.2 fF/um) and the power bench wrote every word before its window, and to 335 uW with the routed sequencer's clock tree and buffers.

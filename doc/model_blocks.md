@@ -12,7 +12,7 @@ A deck expects three files in its own folder.
 |---|---|
 | header.spice | The corner's model libraries, `.temp`, `.option seed=1 method=gear reltol=1e-4` and `.param vdd` |
 | netlist.spice | The nine cells as the sign-off gives them, with the extracted column slice as blerf8_column |
-| stdcells.spice | An `.include` of the kit's sg13g2_stdcell.spice |
+| stdcells.spice | The kit's standard cells (sg13g2_stdcell.spice) that netlist.spice does not define already |
 
 The model bench writes them from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. To get them by hand, use a configuration of kind models whose bench lists the nine cells in `cell` and whose command copies both files into `$SIGNOFF_DIR`, run `signoff sim CONFIG BENCH --corner X`, and copy the two files out before the next run empties the folder. The folder also needs a `.spiceinit` that sets `num_threads=1` and loads the kit's OSDI models. Under the sign-off, `SPICE_USERINIT_DIR` points ngspice at the sign-off's own, so you need one only for runs by hand. Then run the deck on one thread:
 
@@ -20,7 +20,7 @@ The model bench writes them from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. To ge
 ngspice -b latch_setup.sp
 ```
 
-In the extracted column the cells' inner nodes are flat, so a storage node is `xcol3.x7_q`, not `xcol3.x7.q`. ngspice warns that the kit cells in netlist.spice are defined again by stdcells.spice and keeps the first definition, which is the same cell.
+In the extracted column the cells' inner nodes are flat, so a storage node is `xcol3.x7_q`, not `xcol3.x7.q`.
 
 ## Input setup and hold
 
@@ -84,29 +84,29 @@ The sequencer part holds the blerf8_sequencer and its clamp gates on their own s
 
 ## Results
 
-Each deck was run with plain `ngspice -b` at all five corners, on one thread each and two decks side by side, from header and netlist files taken with `signoff sim` from the sign-off's cells of the working tree (the extracted column slice, the gate-level sequencer of `build/blerf8_sequencer.spice`). The model bench itself was not run with these decks.
+The figures below come from `make model-corners` at commit f447e9b, which runs the model bench of the sign-off at every corner (the extracted column slice, the routed sequencer of `build/blerf8_sequencer.spice`).
 
 | Corner | setup_ns | hold_ns | pd_setup_ns | pd_hold_ns | ready_ns | clamp_ns | release_ns |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.225 | -0.100 | 0.101 | -0.080 | 0.238 | 1.08 | 0.956 |
-| ss, 1.08 V, -40 C | 0.326 | -0.136 | 0.171 | -0.135 | 0.380 | 1.73 | 1.57 |
-| ff, 1.32 V, 125 C | 0.195 | -0.083 | 0.076 | -0.052 | 0.167 | 0.745 | 0.701 |
-| sf, 1.08 V, -40 C | 0.282 | -0.101 | 0.140 | -0.089 | 0.292 | 1.30 | 1.27 |
-| fs, 1.08 V, 125 C | 0.293 | -0.140 | 0.128 | -0.111 | 0.308 | 1.37 | 1.20 |
+| tt, 1.2 V, 27 C | 0.225 | -0.100 | 0.208 | -0.192 | 0.433 | 0.559 | 0.577 |
+| ss, 1.08 V, -40 C | 0.326 | -0.136 | 0.342 | -0.319 | 0.688 | 0.889 | 0.918 |
+| ff, 1.32 V, 125 C | 0.195 | -0.083 | 0.155 | -0.130 | 0.312 | 0.407 | 0.424 |
+| sf, 1.08 V, -40 C | 0.282 | -0.101 | 0.271 | -0.222 | 0.540 | 0.706 | 0.734 |
+| fs, 1.08 V, 125 C | 0.293 | -0.140 | 0.266 | -0.253 | 0.556 | 0.710 | 0.740 |
 
-Rising data sets the input setup and falling data the input hold at every corner, and the same holds for PD. The largest setup, 0.33 ns at ss, lies inside the 0.4 ns that the datasheet asks of every input (the blerf8 datasheet, section Timing).
+Rising data sets the input setup and falling data the input hold at every corner. The largest setup, 0.34 ns for PD at ss, lies inside the 0.4 ns that the datasheet asks of every input (the blerf8 datasheet, section Timing). The flow's port and hold buffers on PD and on the outputs add about 0.1 ns to PD's setup and to ready_ns against the synthesised netlist, and its split clamp net makes clamp_ns about half as long.
 
 | Corner | sleep_array_ua | sleep_header_ua | sleep_sequencer_ua | sleep_ua | VSSA (mV) | Whole macro (uA) |
 |---|---|---|---|---|---|---|
-| tt | 0.00266 | 0.00138 | 0.00685 | 0.0109 | 238.6 | 0.0108 |
-| ss | 0.0000840 | 0.0000405 | 0.000315 | 0.000440 | 295.6 | 0.000418 |
-| ff | 0.672 | 0.387 | 1.29 | 2.35 | 312.9 | 2.34 |
-| sf | 0.000280 | 0.000279 | 0.00152 | 0.00208 | 298.7 | 0.00201 |
-| fs | 0.150 | 0.0946 | 0.140 | 0.385 | 245.5 | 0.38 |
+| tt | 0.00266 | 0.00138 | 0.00901 | 0.0130 | 238.6 | 0.0130 |
+| ss | 0.0000841 | 0.0000404 | 0.000420 | 0.000545 | 295.6 | 0.000523 |
+| ff | 0.672 | 0.387 | 1.68 | 2.74 | 312.9 | 2.73 |
+| sf | 0.000280 | 0.000279 | 0.00204 | 0.00260 | 298.7 | 0.00252 |
+| fs | 0.150 | 0.0946 | 0.192 | 0.436 | 245.5 | 0.432 |
 
-The last column is the whole macro's sleep current from the sleep bench, as the blerf8 datasheet gives it (section Power). The composed figure is within 6% of it at every corner, and 0.3% above it at ff, where the specification's limit of 3.0 uA applies. VSSA agrees with the whole-macro bench within 1 mV.
+The last column is the whole macro's sleep current from the sleep bench in the clean-clone sign-off run of commit f447e9b. The composed figure is within 5% of it at every corner, and 0.2% above it at ff, where the specification's limit of 3.0 uA applies. VSSA agrees with the whole-macro bench within 1 mV.
 
-Run times, wall clock on a shared machine with other jobs running:
+Run times of the decks on the synthesised sequencer, before the flow's netlist replaced it, wall clock on a shared machine with other jobs running:
 
 | Deck | tt (s) | ss (s) |
 |---|---|---|
