@@ -52,7 +52,7 @@ The figures come from the clean-clone sign-off run of 2026-12-25 at commit f447e
 | macro_addressing (own row) | 256 bits | 256 bits | tt | extracted | met |
 | wake_entry_read, wake_ignored_write (own rows) | 16 bits each | 16 and 16 | every corner | extracted | met |
 | setup_function, setup_ready (own rows) | 96 bits, 2 samples | 96 and 2 | every corner | extracted | met |
-| Planted faults | each fails its check | «FAULTS» | | | «FAULTSSTATUS» |
+| Planted faults (two circuit, one layout, one logic) | each fails its check | 4 of 4 | | | met in the run of commit aa65512 |
 
 The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is clean in DRC (`signoff/blerf8_column.toml`, `SIGNOFF PASS`).
 
@@ -83,27 +83,29 @@ The build uses the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE
 
 The project needs the `signoff` command, which judges every figure against the specification's limits at each corner and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. `signoff/blerf8.toml` (the whole macro, kind models) includes the locked limits in `signoff/blerf8.limits.toml`, and `signoff/blerf8_column.toml` (the drawn slice, kind analog) includes `signoff/blerf8_column.limits.toml`.
 
-The one item left in `signoff/pending` is the own script for the kit rules LU.b and wide-line spacing on the drawn slice, which is not written. The project writes no check that the sign-off makes, and the sign-off's DRC check runs the kit's deck, which holds these rules. Nothing under it fails, so it prints no failure, but it keeps the macro's verdict from a release.
+In the clean-clone run of commit aa65512 both configurations gave `SIGNOFF PASS`. The one item left in `signoff/pending` is the project's own key `layout_rules`, which the sign-off does not judge: the own script for the kit rules LU.b and wide-line spacing on the drawn slice is not written, because the project writes no check that the sign-off makes, and the sign-off's DRC check runs the kit's deck, which holds these rules.
 
 ## Run times
 
-In the clean-clone sign-off run of 2026-12-25 at commit 74ac561 (`.ci/run`, which calls `make test`), on this project's 8-core machine, `signoff/blerf8_column.toml` took 0.8 min of wall time and 1 min of CPU time and `signoff/blerf8.toml` took 46.3 min of wall time and 341 min of CPU time, from the times that `make signoff` logs. The whole `.ci/run`, with the build and the unit tests, took 47.1 min.
+In the clean-clone sign-off run of 2026-12-25 at commit aa65512 (`.ci/run`, which calls `make test`), on this project's 8-core machine, `signoff/blerf8_column.toml` took 1.0 min of wall time and 1.8 min of CPU time and `signoff/blerf8.toml` took 62.1 min of wall time and 401.7 min of CPU time, from the times that `make signoff` logs. The whole `.ci/run`, with the build (the flow took 46 s) and the unit tests, took 63.9 min. The figures of the results table come from the run of commit f447e9b, whose spec check passed 20 of 20 rows with the same benches; it ran beside `make model-corners` and `make sleep-temperature`, so its times are not used here.
 
-That is over the aim of 45 minutes for CI by about 2 minutes. The five runs of the macro bench, each over 30 minutes, and the address and power runs at typical set its length, and `signoff` starts them after the read, write and retention runs, which come first in the specification's order of rows. The CPU time rose from the first cut's 243 minutes to 341 with the new setup bench, the wake and sleep benches' transients into sleep at every corner (ss among them, which the first cut could not run), the power bench's 16 more cycles and the wire loads on every net.
+That is over the aim of 30 minutes for CI by about 34 minutes, within CI's 120. The five runs of the macro bench, each up to 40 minutes, and the address and power runs at typical set its length, and `signoff` starts them after the read, write and retention runs, which come first in the specification's order of rows. The planted faults add 11.8 minutes at the end.
 
-Each bench run is one ngspice thread. These are the slowest runs of each bench in that sign-off run, wall time on a fully loaded machine. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run.
+Each bench run is one ngspice thread. These are the slowest runs of each bench in that sign-off run, wall time on a fully loaded machine. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run: the macro bench's was raised from 80 to 90 minutes and the power bench's from 45 to 50 after this run, which needed 40.3 and 22.4 minutes.
 
 | Bench | Rows | Runs | Slowest run |
 |---|---|---|---|
-| macro | macro_typical, macro | 5 | 38.1 min (ss) |
-| address | macro_addressing | 1 | 20.0 min (tt) |
-| power | supply_power | 1 | 22.2 min (tt) |
-| wake | wake_up, wake_first_read, wake_entry_read, wake_ignored_write | 5 | 7.5 min (ss) |
-| setup | setup_function, setup_ready | 5 | 6.7 min (sf) |
-| sleep | sleep_current | 5 | 4.2 min (ss) |
+| macro | macro_typical, macro | 5 | 40.3 min (ss) |
+| power | supply_power | 1 | 22.4 min (tt) |
+| address | macro_addressing | 1 | 20.8 min (tt) |
+| wake | wake_up, wake_first_read, wake_entry_read, wake_ignored_write | 5 | 8.3 min (ss) |
+| setup | setup_function, setup_ready | 5 | 6.6 min (ss) |
+| model | model_read_agreement | 1 | 4.6 min (tt) |
+| sleep | sleep_current | 5 | 4.2 min (fs) |
 | read | read_access | 10 | 1.1 min (ff, -40) |
-| retention | retention_snm | 150 | 21 s (tt sample 20) |
-| write | write_time | 150 | 5 s (ss sample 7) |
+| flow | flow_slack_slow, flow_slack_fast, flow_violations | 1 | 58 s |
+| retention | retention_snm | 150 | 24 s (fs sample 29) |
+| write | write_time | 150 | 4 s (ff sample 15) |
 
 ## Documents
 

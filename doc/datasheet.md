@@ -51,7 +51,7 @@ The input latches close from the first stage of the clock, so their hold time at
 | sf, 1.08 V, -40 C | 0.28 | -0.10 | 0.27 | -0.22 |
 | fs, 1.08 V, 125 C | 0.29 | -0.14 | 0.27 | -0.25 |
 
-Every figure lies inside the 0.4 ns of setup and the zero hold that the access rules ask for. OpenSTA on the routed sequencer with the kit's slow Liberty (1.08 V, 125 C, a corner outside the specification's) needs PD 0.51 ns ahead of the edge (`doc/flow.md`). Where PD or CLK reaches the macro with edges much slower than 0.1 ns, allow that figure.
+Every setup lies inside the 0.4 ns asked above, and every hold is below zero, so an input may change at the edge itself, as it does in every bench. OpenSTA on the routed sequencer with the kit's slow Liberty (1.08 V, 125 C, a corner outside the specification's) needs PD 0.51 ns ahead of the edge (`doc/flow.md`). Where PD or CLK reaches the macro with edges much slower than 0.1 ns, allow that figure.
 
 Read access is the time from CLK at 50% to RD valid at 50%, the slower of RD rising and RD falling. The output hold is the shortest time from CLK to RD leaving its old level (90% falling or 10% rising) over every read. RD can change twice in a read: the read latch opens while the sense output still shows the precharged bitline, so a read of a 1 after a 1 dips towards 0 for the time given as the dip. Treat RD as unknown from the output hold to the access time. The read bench reads each word with the other 15 cells of its column holding the opposite value, on the extracted slice with 14 further columns as loads on the read wordline, and checks RD again at the next rising edge.
 
@@ -156,7 +156,7 @@ The run at ff, 0 C stopped 298 us into the sleep with "Timestep too small" and g
 
 Its parameters at each corner come from the model bench, which simulates blocks on their own with their real loads and never reads another bench's output. The read access is composed of three stages: CLK through the clock block, read decoder and wordline driver to RWL, RWL through the extracted column slice to the sense output, and the sense output through the read latch, the route and the clamp gate into the output load. A 0 read after a 1 is timed from CLK through the read latch clock instead, since RD falls as soon as the latch opens onto the precharged sense output. Input and PD setup and hold come from bisections on one input latch and on the sequencer's first flip-flop, READY and the clamp from the routed sequencer with its loads, and the sleep current from the array with its footer, the header and the sequencer, each settled 100 ms (`doc/model_blocks.md`). The bench then runs the model in Icarus with these figures, measures its CLK-to-RD and compares it with the read bench on transistors at the same corner.
 
-The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at commit f447e9b. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last three columns compare the model's access time with the whole read path on transistors in the same runs.
+The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at commit f447e9b. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last two columns compare the model's access time with the whole read path on transistors in the same runs.
 
 | Corner | Shortest CLK to RD (ns) | Access (ns) | CLK to READY (ns) | CLK to RD clamped (ns) | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) | Sleep (uA) | Access on transistors (ns) | Model error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -166,7 +166,7 @@ The table is the committed corner file (`model/blerf8_corners.svh`), made by `ma
 | sf, 1.08 V, -40 C | 0.74 | 1.33 | 0.54 | 0.71 | 0.28 | -0.10 | 0.27 | -0.22 | 0.0026 | 1.36 | 1.8 |
 | fs, 1.08 V, 125 C | 0.73 | 1.26 | 0.56 | 0.71 | 0.29 | -0.14 | 0.27 | -0.25 | 0.436 | 1.28 | 1.7 |
 
-The model's access time agrees with the transistors within 1.8% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave 1.37% in the run of commit f447e9b (model_read_agreement). The shortest CLK-to-RD of the model (0.58 ns at tt) and the read bench's output hold (0.57 ns) differ by less than 10 ps at every corner.
+The model's access time agrees with the transistors within 1.8% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave 1.37% in the run of commit f447e9b (model_read_agreement). The shortest CLK-to-RD of the model (0.58 ns at tt) and the read bench's output hold (0.57 ns) differ by at most 13 ps at any corner.
 
 Two records run on the model outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
 
@@ -185,7 +185,7 @@ The sign-off applies each of these patches to a copy of the project and requires
 | The layout leaves out the VSS via of the read stacks | `tests/faults/layout_read_source_via.patch` | LVS of the column slice |
 | The sequencer sets the RD clamp from the last PD sample alone | `tests/faults/sequencer_clamp_p1.patch` | sequencer_bench (Icarus) |
 
-«FAULTS»
+In the clean-clone sign-off run of commit aa65512 each fault failed its check (faults check of `signoff/blerf8.toml`, 3 of 3, and of `signoff/blerf8_column.toml`, 1 of 1). In the run of commit f447e9b the read latch fault was not counted, because the read bench then stopped on a wrong read instead of printing a failing figure. The bench now prints 99 ns for it.
 
 ## Layout
 
