@@ -139,6 +139,10 @@ if b_peak > low_level
 end
 let rwl_rdo_ns = sense * 1e9
 let precharge_lead_ns = (wordline - precharge_off) * 1e9
+if precharge_lead_ns le 0
+  echo "Error: the precharge is still on when RWL rises"
+  quit 1
+end
 echo "precharge_lead_ns = $&precharge_lead_ns"
 echo "rwl_rdo_ns = $&rwl_rdo_ns"
 .endc
