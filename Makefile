@@ -6,16 +6,16 @@ export PDK_ROOT
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all build macro test unit sequencer-test sequencer-rtl sequencer-gate signoff leakage blocks crossings check-generated clean layout model-corners sleep-temperature plots
+.PHONY: all build macro test unit sequencer-test sequencer-rtl sequencer-gate signoff leakage blocks crossings check-generated clean layout model-corners sleep-temperature sleep-split plots pin-capacitance
 
 all: build
 
 # Build generated netlists and benches
-GENERATED_BENCHES = benches/macro.sp benches/address.sp benches/wake.sp benches/sleep.sp benches/power.sp benches/setup.sp
+GENERATED_BENCHES = benches/macro.sp benches/address.sp benches/wake.sp benches/wake_unpowered.sp benches/sleep.sp benches/power.sp benches/setup.sp
 
 build: build/blerf8_sequencer.spice cells/blerf8.spice $(GENERATED_BENCHES) benches/retention.sp build/layout/blerf8_column.gds
 
-# Simulate the routed sequencer, since the flow adds a clock tree, port and hold buffers
+# Simulate the routed sequencer, with the clamp buffers and any repair the flow adds
 ROUTED_SEQUENCER = build/flow/results/ihp-sg13g2/blerf8_sequencer/base/6_final.v
 
 $(ROUTED_SEQUENCER): rtl/blerf8_sequencer.sv scripts/flow_sequencer.sh $(wildcard flow/*)
@@ -199,7 +199,8 @@ crossings: $(CROSSING_RUNS)
 # Compare the committed generated files with fresh ones
 check-generated:
 	$(PYTHON) scripts/make_top.py && $(PYTHON) scripts/make_benches.py && $(PYTHON) scripts/make_retention.py
-	git diff --exit-code -- cells/blerf8.spice $(GENERATED_BENCHES) benches/retention.sp
+	$(PYTHON) scripts/make_pin_capacitance.py
+	git diff --exit-code -- cells/blerf8.spice $(GENERATED_BENCHES) benches/retention.sp benches/pin_capacitance.sp
 
 clean:
 	rm -rf build
@@ -218,6 +219,23 @@ model-corners: build
 SLEEP_SWEEP := build/sleep-temperature
 sleep-temperature: build
 	signoff sim signoff/blerf8.toml sleep --corner tt,ff --at temp=-40,0,27,85,125 -j 2 --out $(SLEEP_SWEEP)
+
+# Split the sleep current by supply branch and device group, on the schematic column
+sleep-split: build
+	$(PYTHON) scripts/sleep_split.py --corner $(CORNER) --dir $(RUNS)/sleep-split-$(CORNER)
+
+# Measure every pin's capacitance at typical and at the two corners that bound it, not part of CI
+# A failed run removes its log, so make runs it again. Use make -j2 to run two corners at once.
+PIN_CAPACITANCE_RUNS := $(foreach corner,tt ss ff,$(RUNS)/pin-capacitance-$(corner)/run.log)
+
+benches/pin_capacitance.sp: scripts/make_pin_capacitance.py scripts/make_benches.py build/blerf8_sequencer.spice
+	$(PYTHON) scripts/make_pin_capacitance.py
+
+$(RUNS)/pin-capacitance-%/run.log: benches/pin_capacitance.sp scripts/run_deck.py
+	$(PYTHON) scripts/run_deck.py benches/pin_capacitance.sp $* --dir $(@D) --minutes 120 || { rm -f $@; exit 1; }
+
+pin-capacitance: $(PIN_CAPACITANCE_RUNS)
+	$(PYTHON) scripts/pin_capacitance.py $(foreach run,$(PIN_CAPACITANCE_RUNS),$(patsubst pin-capacitance-%,%,$(notdir $(patsubst %/,%,$(dir $(run)))))=$(run))
 
 # Draw the datasheet's plots from a sign-off run (RUN) and the sleep sweep
 RUN ?= build/signoff/blerf8

@@ -126,8 +126,8 @@ Xrla rdoa rle rleb clamp qa vddp 0 blerf8_read_latch
 Xrlb rdob rle rleb clamp qb vddp 0 blerf8_read_latch
 Xroutea qa 0 cparasitic c=40f
 Xrouteb qb 0 cparasitic c=40f
-Xclampa rda qa vdd vdd 0 sg13g2_and2_2
-Xclampb rdb qb vdd vdd 0 sg13g2_and2_2
+Xclampa rda 0 qa vdd 0 sg13g2_nor2b_1
+Xclampb rdb 0 qb vdd 0 sg13g2_nor2b_1
 Xrda_wire rda 0 cparasitic c=20f
 Xrdb_wire rdb 0 cparasitic c=20f
 Xrda_load rda_load rda bench 0 sg13g2_inv_1

@@ -168,3 +168,38 @@ The landed netlists and benches were read, and each case below was run at one co
      - minor
      - The write bench steps at 20 ps, the retention butterfly is one ramp inside the settling transient with the step bounded at 500 us, each after a recorded comparison, and the sign-off runs on every core.
      - The README records the wall and CPU time of each sign-off run from its own logs. Covered.
+
+Review of the drawn slice, the corners, the model and the sleep plan
+--------------------------------------------------------------------
+
+The landed project was read, and single-corner runs, an extraction of two abutted slices and a testbench of the timed model were run. The plan for the sleep work and the drawn blocks was read against the landed project and its run times. The findings that the sleep work covers are below. DM1, DM5 to DM9 and IR1 to IR3 and IR5 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - DM2
+     - The flow gave PD an input delay of 0 ns, so its slack never checked the datasheet's 0.4 ns setup, which the kit's slow Liberty (1.08 V, 125 C) misses by about 0.1 ns.
+     - serious
+     - PD is constrained at its published setup in ``flow/constraint.sdc`` (input delay of the period less the setup, 0 ns at the earliest). It still misses 0.4 ns by about 40 ps through the gates ahead of BIASON and CLAMP, so PD's published setup is 0.45 ns, where the slow Liberty leaves 13 ps. The setup bench changes PD 0.45 ns and every other input 0.4 ns before the edge.
+     - flow_slack_slow and flow_slack_fast with PD so constrained, and the own rows setup_function_hot and setup_ready_hot, which run the setup bench at ss, 1.08 V, 125 C beside its five corners. Covered.
+   * - DM3
+     - At ss, 1.08 V, -40 C VDDP is still falling after 100 ms asleep, so the wake bench starts from a partly powered periphery and never sees the longest recharge.
+     - minor
+     - A second wake bench starts asleep with VDDP and the periphery at 0 V, without the 100 ms sleep. The settled wake bench prints VDDP and VSSA at a tenth of its sleep and at its end, and the datasheet says which state each wake figure comes from.
+     - Own rows wake_up_unpowered and wake_first_read_unpowered at every corner. Covered.
+   * - DM4
+     - The datasheet gave the input pins' load as a few femtofarads, while CLK drives some 20 to 30 fF of gates.
+     - minor
+     - Every input pin's capacitance is measured in transistors on the awake macro, rising and falling, and the datasheet's pin table gives the larger at three corners.
+     - ``make pin-capacitance``, outside CI, with tests of its measure on known capacitors in ``tests/``. Run once and recorded in the datasheet.
+   * - IR4
+     - A stretch row gates nothing, so once the sleep current met 1.5 uA a later change could raise it unseen, and a drawn header would no longer be moved by a fault that patches only its schematic.
+     - minor
+     - The own row sleep_current_low holds the sleep current at 1.5 uA at ff, 1.32 V, 125 C, added with the change that meets it. The header's fault is re-planted on the changed switch, and is re-planted in the layout script with the drawn header.
+     - Own row sleep_current_low, and the fault header_minimum_length on sleep_current. Covered for the schematic header.

@@ -28,16 +28,26 @@ export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_clamps.tcl
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Build the clock tree within the Liberty's fanout limit of 8
-# Leave out dummy loads, which are inverters with a floating output that the
-# transistor-level netlist cannot hold.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-  -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE)
+# Build no clock tree, since CLK drives 6 loads within the Liberty's fanout
+# limit of 8 and every tree buffer leaks while asleep. The tree builder works
+# on a design without its clock, and the stage's timing repair runs after it
+# with the constraints read again (SDC_FILE is unset by then).
+export PRE_CTS_TCL = $(FLOW_DIR)/skip_clock_tree.tcl
+export POST_CTS_TCL = $(FLOW_DIR)/restore_clock.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export SEQUENCER_SDC = $(FLOW_DIR)/constraint.sdc
 
-# Repair hold 50 ps past zero, since the figures come from one corner at a time
-export HOLD_SLACK_MARGIN = 0.05
+# Leave the ports unbuffered, because each port buffer leaks while asleep and
+# every pin's load and slew are within the Liberty's limits without one
+export DONT_BUFFER_PORTS = 1
+
+# Let one tie cell drive the seven flip-flops' resets, within the fanout limit
+export SKIP_REPAIR_TIE_FANOUT = 1
+
+# Repair hold to zero. Without a clock tree the flow's two-corner session and
+# the one-corner timing agree within a few ps, and a margin only puts a buffer
+# on PD that leaks and costs PD setup time.
+export HOLD_SLACK_MARGIN = 0
 
 # Repair hold with plain buffers. A delay cell adds about 0.5 ns to PD at the
 # slow corner, far more than hold needs, and eats into its setup time.

@@ -12,8 +12,13 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {PD RDL[*]}]
 
-# Let PD change at the clock edge, through its driver, as in the benches
-set_input_delay -clock clk 0.0 [get_ports PD]
+# Give PD the datasheet's setup, and let it change at the edge itself, through
+# its driver, as in the benches
+# PD's setup is 0.45 ns, not the 0.4 ns of the other inputs, because one gate
+# ahead of the flip-flops misses 0.4 ns by about 40 ps at the slow Liberty.
+set pd_setup 0.45
+set_input_delay -clock clk -min 0.0 [get_ports PD]
+set_input_delay -clock clk -max [expr {$clk_period - $pd_setup}] [get_ports PD]
 
 # Give RDL until 3.0 ns after the edge to leave the read latches, which leaves
 # the clamp gate 1.0 ns of the specification's 4.0 ns read access.

@@ -7,24 +7,26 @@ if { [llength $clamps] != 16 } {
 }
 foreach clamp $clamps {
   set master [get_property $clamp ref_name]
-  if { $master != "sg13g2_and2_2" } {
-    error "keep_clamps: [get_full_name $clamp] is $master, expected sg13g2_and2_2"
+  if { $master != "sg13g2_nor2b_1" } {
+    error "keep_clamps: [get_full_name $clamp] is $master, expected sg13g2_nor2b_1"
   }
 }
 
 # Split the clamp net into two buffered halves of eight. The Liberty allows a
 # fanout of 8, and the resizer stops when it must buffer ahead of dont-touch pins.
+# Two buffers are the fewest for 16 gates and the CLAMP pin, and sg13g2_buf_1
+# leaks less than larger ones while the clamp is a static level in every access.
 set loads {}
-foreach pin [get_pins gate*clamp_gate/B] {
+foreach pin [get_pins gate*clamp_gate/A] {
   lappend loads [get_full_name $pin]
 }
 set loads [lsort -dictionary $loads]
 set clamp_net [get_full_name [get_nets -of_objects [get_pins [lindex $loads 0]]]]
 set buffers {}
 foreach half {low high} first {0 8} {
-  insert_buffer -buffer_cell sg13g2_buf_2 -net $clamp_net \
+  insert_buffer -buffer_cell sg13g2_buf_1 -net $clamp_net \
     -load_pins [get_pins [lrange $loads $first [expr {$first + 7}]]] \
-    -buffer_name clamp_buffer_$half -net_name clamp_n_$half
+    -buffer_name clamp_buffer_$half -net_name clamp_$half
   lappend buffers [get_cells clamp_buffer_$half*]
 }
 
@@ -39,4 +41,4 @@ global_connect
 set_dont_touch $clamps
 set_dont_touch $buffers
 set_dont_touch [get_nets {RDL[*] RD[*]}]
-puts "keep_clamps: 16 sg13g2_and2_2 gates behind 2 sg13g2_buf_2 are dont-touch with their RDL and RD nets"
+puts "keep_clamps: 16 sg13g2_nor2b_1 gates behind 2 sg13g2_buf_1 are dont-touch with their RDL and RD nets"

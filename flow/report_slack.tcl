@@ -22,11 +22,11 @@ set_propagated_clock [all_clocks]
 # Check that each clamp gate is still the kit cell between RDL and RD
 for {set bit 0} {$bit < 16} {incr bit} {
   set clamp [get_cells "gate\\\[$bit\\\].clamp_gate"]
-  if { [llength $clamp] != 1 || [get_property $clamp ref_name] != "sg13g2_and2_2" } {
-    error "report_slack: RD clamp gate $bit is missing or no longer sg13g2_and2_2"
+  if { [llength $clamp] != 1 || [get_property $clamp ref_name] != "sg13g2_nor2b_1" } {
+    error "report_slack: RD clamp gate $bit is missing or no longer sg13g2_nor2b_1"
   }
-  set input [get_full_name [get_nets -of_objects [get_pins -of_objects $clamp -filter "name == A"]]]
-  set output [get_full_name [get_nets -of_objects [get_pins -of_objects $clamp -filter "name == X"]]]
+  set input [get_full_name [get_nets -of_objects [get_pins -of_objects $clamp -filter "name == B_N"]]]
+  set output [get_full_name [get_nets -of_objects [get_pins -of_objects $clamp -filter "name == Y"]]]
   if { $input != "RDL\[$bit\]" || $output != "RD\[$bit\]" } {
     error "report_slack: RD clamp gate $bit sits between $input and $output"
   }

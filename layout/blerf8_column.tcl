@@ -100,7 +100,7 @@ proc device {type w l nf} {
 }
 set nmos_pair [device nmos 0.3 0.13 2]
 set nmos_access [device nmos 0.3 0.13 1]
-set pmos_pair [device pmos 0.15 0.2 2]
+set pmos_pair [device pmos 0.15 0.4 2]
 set pmos_precharge [device pmos 0.6 0.13 1]
 set pmos_keeper [device pmos 0.15 0.5 1]
 set pmos_wide [device pmos 0.8 0.13 1]
@@ -131,12 +131,14 @@ proc bit_cell {index y dir} {
 
     # Storage node Q: drains, right gate and the read gate
     lrect m1 -0.67 0.72 -0.51 2.05
+    lrect m1 -0.97 1.97 -0.51 2.13
     lrect m1 -1.865 1.59 0.32 1.75
     lrect m1 -1.865 1.20 -1.705 1.75
     polycontact -1.785 [ly 1.20]
 
     # Storage node QB: drains and left gate
     lrect m1 0.51 0.72 0.67 2.05
+    lrect m1 0.51 1.97 0.97 2.13
     lrect m1 -0.32 1.12 0.67 1.28
 
     # Name both storage nodes as the schematic does, so that benches reach them

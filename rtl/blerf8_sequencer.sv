@@ -14,7 +14,6 @@ module blerf8_sequencer (
 );
 
     logic pd_1, pd_2;
-    logic clamp_n;
 
     // Sample PD and its history
     always_ff @(posedge CLK) begin
@@ -35,18 +34,18 @@ module blerf8_sequencer (
         HOFF <= pd_1 && pd_2;
     end
 
-    assign WLOFF   = !WLE;
-    assign clamp_n = !CLAMP;
+    assign WLOFF = !WLE;
 
-    // Gate read data with kit AND cells
-    // The clamp goes to input B because its NMOS sits at VSS, so a read-latch
-    // output left between the rails while asleep draws no crowbar current.
+    // Gate read data with kit NOR cells, RD = RDL and not CLAMP
+    // RDL drives the cell's input inverter, so it must never sit between the
+    // rails while asleep. The read latch's output pull-down, gated by CLAMP from
+    // VDD, holds RDL at 0 then, and the NOR's two PMOS in series are both off.
     for (genvar i = 0; i < 16; i++) begin : gate
         (* keep *)
-        sg13g2_and2_2 clamp_gate (
-            .X(RD[i]),
-            .A(RDL[i]),
-            .B(clamp_n)
+        sg13g2_nor2b_1 clamp_gate (
+            .Y(RD[i]),
+            .A(CLAMP),
+            .B_N(RDL[i])
         );
     end
 

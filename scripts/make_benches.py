@@ -18,6 +18,7 @@ SETTLED_MAX_STEP_NS = 100e3
 STEP_NS = 0.05
 MAX_STEP_NS = 1
 SETUP_NS = 0.4
+PD_SETUP_NS = 0.45
 COLLAPSE_WINDOW_NS = (1e3, 200e3)
 COLLAPSE_SHARE = 0.05
 # A measure that fails keeps its old value, so each starts at a value no node can reach
@@ -117,7 +118,7 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.4f}n {value}" for time, value in points) + ")"
 
 
-def sources(program, lead=None):
+def sources(program, lead=None, pd_lead=None):
     if not program.edges:
         lines = ["* clock stopped and inputs held"]
         lines.append("Vclk clk_source 0 DC 0")
@@ -138,15 +139,18 @@ def sources(program, lead=None):
     lines.append("")
     if lead is None:
         lines.append("* inputs change at the clock source's edge before the one that captures them")
-    else:
+    elif pd_lead is None:
         lines.append(f"* inputs change {lead} ns before the edge that captures them")
+    else:
+        lines.append(f"* inputs change {lead} ns and PD {pd_lead} ns before the edge that captures them")
     for name in INPUTS:
+        ahead = pd_lead if name == "PD" and pd_lead is not None else lead
         level = program.edges[0][name]
         points = [(0, "{vdd}" if level else 0)]
         for index in range(1, len(program.edges)):
             new = program.edges[index][name]
             if new != level:
-                start = times[index - 1] if lead is None else times[index] - lead
+                start = times[index - 1] if ahead is None else times[index] - ahead
                 points += [(start, "{vdd}" if level else 0), (start + EDGE, "{vdd}" if new else 0)]
                 level = new
         lines.append(f"V{name.lower()} {name.lower()}_source 0 {pwl(points)}")
@@ -176,7 +180,7 @@ def flat_macro():
     return [re.sub(r"\bVSS\b", "0", re.sub(r"\bVDD\b", "vdd_pin", line)) for line in make_top.body()]
 
 
-def harness(title, program, ramp, lead=None, flat=False):
+def harness(title, program, ramp, lead=None, flat=False, pd_lead=None):
     dut = "" if flat else "xdut."
     supply = supply_ramp() if ramp else "DC {vdd}"
     pins = ("clk " + " ".join(f"wa{i}" for i in range(4)) + " " + " ".join(f"wd{i}" for i in range(16)) + " we "
@@ -200,7 +204,7 @@ def harness(title, program, ramp, lead=None, flat=False):
         "* bench supply for driver and load cells",
         "Vbench vbench 0 DC {vdd}",
         "",
-        *sources(program, lead),
+        *sources(program, lead, pd_lead),
         "",
         "* macro",
         *(flat_macro() if flat else [f"Xdut {pins} blerf8"]),
@@ -296,14 +300,19 @@ def address():
 
 SEQUENCER_NETLIST = ROOT / "build" / "blerf8_sequencer.spice"
 AWAKE = {"pd_1": 0, "pd_2": 0, "READY": 1, "CLAMP": 0, "BIASON": 0, "WLE": 1, "HOFF": 0}
+ASLEEP = {"pd_1": 1, "pd_2": 1, "READY": 0, "CLAMP": 1, "BIASON": 1, "WLE": 0, "HOFF": 1}
+# Column nets that the write driver and the read precharge drive from VDDP
+COLUMN_BITLINES = ("wbl", "wblb", "rbl")
+# Sequencer outputs and rails held from VDD
+ALWAYS_ON = {"CLAMP", "WLE", "WLOFF", "HOFF", "BIASON", "VSSA", "VDD", "VSS"}
 
 
 def sequencer_flops():
     """{register: (instance, clocked on the rising edge)} of the routed sequencer's flip-flops.
 
     A register is named by the net that its output reaches through buffers, and its edge by
-    the number of inverters between its clock pin and CLK, so the clock tree's buffers and
-    the port buffers that the flow adds are followed.
+    the number of inverters between its clock pin and CLK, so clock tree buffers and port
+    buffers are followed wherever a flow adds them.
     """
     if not SEQUENCER_NETLIST.is_file():
         raise SystemExit(f"make_benches: {SEQUENCER_NETLIST} is missing; build the sequencer first")
@@ -348,18 +357,111 @@ def awake_conditions():
     converges at every corner, while the asleep one does not at ss, -40 C, so the benches that
     need the sleep state reach it by transient from here.
     """
+    return flop_conditions(AWAKE) + cell_conditions(CHECKERBOARD)
+
+
+def flop_conditions(levels):
+    """Force each flip-flop's holding node to give the outputs LEVELS with CLK low."""
     lines = []
     for output, (instance, rising) in sequencer_flops().items():
-        if output in AWAKE:
-            level = AWAKE[output] if rising else 1 - AWAKE[output]
+        if output in levels:
+            level = levels[output] if rising else 1 - levels[output]
             node = f"xsequencer.{instance}.{'net5' if rising else 'net6'}"
             lines.append(f".ic v({node})={{{'vdd' if level else 0}}}")
+    return lines
+
+
+def cell_conditions(words):
+    """Force the high node of every bit cell to store WORDS."""
+    lines = []
     for word in range(16):
         cells = []
         for bit in range(16):
-            node = "q" if CHECKERBOARD[word] >> bit & 1 else "qb"
+            node = "q" if words[word] >> bit & 1 else "qb"
             cells.append(f"v(xcol{bit}.x{word}.{node})={{vdd}}")
         lines.append(".ic " + " ".join(cells))
+    return lines
+
+
+def stored_words():
+    """The words held through the wake bench's sleep: the checkerboard and the word written before it."""
+    words = list(CHECKERBOARD)
+    words[BEFORE_SLEEP[0]] = BEFORE_SLEEP[1]
+    return words
+
+
+def periphery_nets():
+    """The macro's nets on the blocks that VDDP supplies, other than pins, always-on nets and VDDP."""
+    pins = {net for group in make_top.PINS for net in group.split()}
+    nets = {}
+    for line in make_top.body():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].startswith("X") and "VDDP" in words[1:-1]:
+            nets |= dict.fromkeys(words[1:-1])
+    return [net for net in nets if net not in pins | ALWAYS_ON | {"VDDP"}]
+
+
+def asleep_conditions():
+    """Initial conditions that start the macro, held flat, asleep with its periphery at 0 V.
+
+    The flip-flops hold the state that three edges with PD high leave, every bit cell holds the
+    words kept through the wake bench's sleep, and VDDP, the nets between the periphery's blocks
+    and each column's bitlines are at 0 V, as after the longest sleep. VSSA, each cell's low
+    node and the blocks' inner nodes are left to the operating point.
+
+    The bitlines are forced because, with VDDP at 0 V, the write driver leaves WBL and WBLB
+    floating, and the operating point failed at ss, -40 C once VSSA sat near 0.54 V. Held at
+    0 V, they draw the cells' low nodes down through the access devices, so at the hot corners
+    VSSA starts below the settled sleep's level (fs: 185 mV against 382 mV with them free).
+    """
+    lines = flop_conditions(ASLEEP) + cell_conditions(stored_words()) + [".ic v(vddp)=0"]
+    nets = [net.lower() for net in periphery_nets()]
+    nets += [f"xcol{bit}.{line}" for bit in range(16) for line in COLUMN_BITLINES]
+    for start in range(0, len(nets), 16):
+        lines.append(".ic " + " ".join(f"v({net})=0" for net in nets[start:start + 16]))
+    return lines
+
+
+def asleep_check_lines(time):
+    """Stop the run unless the sequencer's outputs show the asleep state at TIME."""
+    sequencer = next(line for line in make_top.body() if line.startswith("Xsequencer")).split()
+    lines = []
+    for output, level in ASLEEP.items():
+        if output in sequencer:
+            name = f"{output.lower()}_start"
+            lines += [f"let {name} = {MISSING}",
+                      f"meas tran {name} find v({output.lower()}) at={time:.1f}n",
+                      f"if {name} = {MISSING} or ({name} gt half) ne {level}",
+                      f"  echo \"Error: {output} is not at its asleep level at the restart\"",
+                      "  quit 1",
+                      "end"]
+    return lines
+
+
+def held_cells_lines(time):
+    """Stop the run unless every bit cell holds its stored word at TIME.
+
+    A failed operating point becomes a transient one that ignores the initial conditions, so
+    the cells show whether the start was really reached.
+    """
+    words = stored_words()
+    lines = ["let cells_held = 0"]
+    for word in range(16):
+        for bit in range(16):
+            cell = f"xcol{bit}.x{word}"
+            lines += [f"let cell_q = {MISSING}",
+                      f"let cell_qb = {MISSING}",
+                      f"meas tran cell_q find v({cell}.q) at={time:.1f}n",
+                      f"meas tran cell_qb find v({cell}.qb) at={time:.1f}n",
+                      f"if cell_q = {MISSING} or cell_qb = {MISSING}",
+                      f"  echo \"Error: {cell} measure missing\"",
+                      "  quit 1",
+                      "end",
+                      f"let cells_held = cells_held + ((cell_q gt cell_qb) eq {words[word] >> bit & 1})"]
+    lines += ["if cells_held < 256",
+              "  echo \"Error: only $&cells_held of 256 cells hold their word at the restart\"",
+              "  quit 1",
+              "end"]
     return lines
 
 
@@ -411,21 +513,29 @@ def rail_lines(sleep_start, sleep_end):
     lines = []
     for rail in ("vssa", "vddp"):
         for label, time in (("", sleep_end), ("_tenth", tenth)):
-            level = f"{rail}{label}_level"
-            lines += [f"let {level} = {MISSING}",
-                      f"meas tran {level} find v({rail}) at={time:.1f}n",
-                      f"if {level} = {MISSING}",
-                      f"  echo \"Error: {rail}{label} measure missing\"",
-                      "  quit 1",
-                      "end",
-                      f"let {rail}{label}_mv = {level} * 1e3",
-                      f"echo \"{rail}{label}_mv = $&{rail}{label}_mv\""]
+            lines += rail_level_lines(rail, label, time)
     return lines
 
 
-def wake():
-    program = awake_program()
-    entry, restart = enter_settled_sleep(program)
+def rail_level_lines(rail, label, time):
+    """Print one rail's level in mV at one time, with a measure that must succeed."""
+    level = f"{rail}{label}_level"
+    return [f"let {level} = {MISSING}",
+            f"meas tran {level} find v({rail}) at={time:.1f}n",
+            f"if {level} = {MISSING}",
+            f"  echo \"Error: {rail}{label} measure missing\"",
+            "  quit 1",
+            "end",
+            f"let {rail}{label}_mv = {level} * 1e3",
+            f"echo \"{rail}{label}_mv = $&{rail}{label}_mv\""]
+
+
+def restart_and_read(program):
+    """Restart CLK with PD high, lower PD, write while READY is low, then read three words.
+
+    Returns the edge at whose time PD falls, and each read's name, edge and expected word.
+    """
+    restart = len(program.edges)
 
     # Restart CLK with PD high, then PD low
     program.edge(PD=1)
@@ -440,9 +550,50 @@ def wake():
     ignored = program.access(read=(5, CHECKERBOARD[5]))
     later = program.access(read=(6, CHECKERBOARD[6]))
     program.edge(PD=0)
+    return restart + 1, [("first_read", first, BEFORE_SLEEP[1]), ("ignored_write", ignored, CHECKERBOARD[5]),
+                         ("later_read", later, CHECKERBOARD[6])]
+
+
+def wake_timing_lines(program, fall, first):
+    """PD to READY, the rails' recovery and the VDD sag up to the first read, measures that must succeed."""
     times = program.times()
-    fall = restart + 1
     after = times[fall] - 1
+    return ["* Time each step as one interval, since a measured time 100 ms into the run keeps only",
+            "* about 10 ns of resolution",
+            f"let ready_delay = {MISSING}",
+            f"let vssa_settle = {MISSING}",
+            f"let vddp_settle = {MISSING}",
+            f"let vdd_lowest = {MISSING}",
+            "let vddp_target = 0.95 * vbench_level",
+            f"meas tran ready_delay trig v(pd) val=$&half fall=1 td={after:.1f}n targ v(ready) val=$&half rise=1 td={after:.1f}n",
+            f"meas tran vssa_settle trig v(biason) val=$&half fall=1 td={after:.1f}n targ v(vssa) val=0.02 fall=1 td={after:.1f}n",
+            f"meas tran vddp_settle trig v(hoff) val=$&half fall=1 td={after:.1f}n targ v(vddp) val=$&vddp_target rise=1 td={after:.1f}n",
+            f"meas tran vdd_lowest min v(vdd_pin) from={times[fall]:.1f}n to={times[first]:.1f}n",
+            "if ready_delay = {0} or vssa_settle = {0} or vddp_settle = {0} or vdd_lowest = {0}".format(MISSING),
+            "  echo \"Error: wake-up measure missing\"",
+            "  quit 1",
+            "end",
+            "let ready_ns = ready_delay * 1e9",
+            "let vssa_settle_ns = vssa_settle * 1e9",
+            "let vddp_settle_ns = vddp_settle * 1e9",
+            "let vdd_droop_pct = (1 - vdd_lowest / vbench_level) * 100"]
+
+
+def wake_figure_lines(program, reads):
+    """Count each read's correct bits and print them after the wake-up times."""
+    lines = []
+    for name, index, word in reads:
+        lines += bits_lines(name, program, index, word)
+    for name in ["ready_ns", "vssa_settle_ns", "vddp_settle_ns", "vdd_droop_pct"] + [f"{name}_bits_correct" for name, _, _ in reads]:
+        lines.append(f"echo \"{name} = $&{name}\"")
+    return lines
+
+
+def wake():
+    program = awake_program()
+    entry, restart = enter_settled_sleep(program)
+    fall, reads = restart_and_read(program)
+    times = program.times()
     end = program.end()
 
     lines = harness("Wake-up from the settled sleep state", program, ramp=False, flat=True)
@@ -454,33 +605,38 @@ def wake():
               "meas tran vbench_level find v(vbench) at=5n",
               "let half = vbench_level / 2",
               *rail_lines(times[restart - 1] + PERIOD, times[fall]),
-              "* Time each step as one interval, since a measured time 100 ms into the run keeps only",
-              "* about 10 ns of resolution",
-              f"let ready_delay = {MISSING}",
-              f"let vssa_settle = {MISSING}",
-              f"let vddp_settle = {MISSING}",
-              "let vddp_target = 0.95 * vbench_level",
-              f"meas tran ready_delay trig v(pd) val=$&half fall=1 td={after:.1f}n targ v(ready) val=$&half rise=1 td={after:.1f}n",
-              f"meas tran vssa_settle trig v(biason) val=$&half fall=1 td={after:.1f}n targ v(vssa) val=0.02 fall=1 td={after:.1f}n",
-              f"meas tran vddp_settle trig v(hoff) val=$&half fall=1 td={after:.1f}n targ v(vddp) val=$&vddp_target rise=1 td={after:.1f}n",
-              f"meas tran vdd_lowest min v(vdd_pin) from={times[fall]:.1f}n to={times[first]:.1f}n",
-              "if ready_delay = {0} or vssa_settle = {0} or vddp_settle = {0}".format(MISSING),
-              "  echo \"Error: wake-up measure missing\"",
-              "  quit 1",
-              "end",
-              "let ready_ns = ready_delay * 1e9",
-              "let vssa_settle_ns = vssa_settle * 1e9",
-              "let vddp_settle_ns = vddp_settle * 1e9",
-              "let vdd_droop_pct = (1 - vdd_lowest / vbench_level) * 100",
+              *wake_timing_lines(program, fall, reads[0][1]),
               "* Keep the waveforms for the datasheet's plot",
-              "wrdata wake_waves.txt v(clk) v(pd) v(ready) v(vssa) v(vddp) v(rd3)"]
-    for name, index, word in (("entry_read", entry, CHECKERBOARD[6]), ("first_read", first, BEFORE_SLEEP[1]),
-                              ("ignored_write", ignored, CHECKERBOARD[5]), ("later_read", later, CHECKERBOARD[6])):
-        lines += bits_lines(name, program, index, word)
-    for name in ("ready_ns", "vssa_settle_ns", "vddp_settle_ns", "vdd_droop_pct", "entry_read_bits_correct",
-                 "first_read_bits_correct", "ignored_write_bits_correct", "later_read_bits_correct"):
-        lines.append(f"echo \"{name} = $&{name}\"")
-    lines += [".endc", ".end", ""]
+              "wrdata wake_waves.txt v(clk) v(pd) v(ready) v(vssa) v(vddp) v(rd3)",
+              *wake_figure_lines(program, [("entry_read", entry, CHECKERBOARD[6])] + reads),
+              ".endc", ".end", ""]
+    return lines
+
+
+def wake_unpowered():
+    # Start asleep with CLK stopped, then restart as the wake bench does
+    program = Program()
+    fall, reads = restart_and_read(program)
+    times = program.times()
+    end = program.end()
+
+    lines = harness("Wake-up from the asleep state with the periphery at 0 V", program, ramp=False, flat=True)
+    lines += ["", "* asleep start", *asleep_conditions()]
+    cells = [f"v(xcol{bit}.x{word}.{node})" for word in range(16) for bit in range(16) for node in ("q", "qb")]
+    lines += [".save v(biason) v(hoff) v(clamp) v(wle) v(vdd_pin)"]
+    lines += [".save " + " ".join(cells[start:start + 16]) for start in range(0, len(cells), 16)]
+    lines += ["", ".control",
+              f"tran {STEP_NS}n {end:.1f}n 0 {MAX_STEP_NS}n",
+              *early_stop_lines(end),
+              "meas tran vbench_level find v(vbench) at=5n",
+              "let half = vbench_level / 2",
+              *asleep_check_lines(times[0] - 1),
+              *held_cells_lines(times[0] - 1),
+              *rail_level_lines("vssa", "", times[fall]),
+              *rail_level_lines("vddp", "", times[fall]),
+              *wake_timing_lines(program, fall, reads[0][1]),
+              *wake_figure_lines(program, reads),
+              ".endc", ".end", ""]
     return lines
 
 
@@ -577,7 +733,8 @@ def setup():
     times = program.times()
     end = program.end()
 
-    lines = harness(f"Whole macro with inputs changing {SETUP_NS} ns before the edge", program, ramp=False, lead=SETUP_NS, flat=True)
+    lines = harness(f"Whole macro with inputs changing {SETUP_NS} ns and PD {PD_SETUP_NS} ns before the edge", program,
+                    ramp=False, lead=SETUP_NS, flat=True, pd_lead=PD_SETUP_NS)
     lines += ["", "* awake start", *awake_conditions()]
     lines += ["", ".control",
               f"tran {STEP_NS}n {end:.1f}n 0 {MAX_STEP_NS}n",
@@ -606,7 +763,7 @@ def setup():
     return lines
 
 
-BENCHES = {"macro": macro, "address": address, "wake": wake, "sleep": sleep, "power": power, "setup": setup}
+BENCHES = {"macro": macro, "address": address, "wake": wake, "wake_unpowered": wake_unpowered, "sleep": sleep, "power": power, "setup": setup}
 
 
 def main():

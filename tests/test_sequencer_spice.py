@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import sequencer_spice  # noqa: E402
 
 CELLS = {
-    "sg13g2_and2_2": ["X", "A", "B", "VDD", "VSS"],
+    "sg13g2_nor2b_1": ["Y", "A", "B_N", "VDD", "VSS"],
+    "sg13g2_buf_1": ["X", "A", "VDD", "VSS"],
     "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
     "sg13g2_dfrbpq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"],
     "sg13g2_tiehi": ["L_HI", "VDD", "VSS"],
@@ -20,11 +21,11 @@ CELLS = {
 def gate_netlist(extra=""):
     """Build a small netlist that touches every port of the sequencer."""
     lines = ["module blerf8_sequencer(CLK, PD, RDL, RD, READY, CLAMP, WLE, WLOFF, HOFF, BIASON);",
-             "  wire _05_;", "  wire clamp_n;"]
+             "  wire _05_;", "  wire clamp_low;"]
     for i in range(16):
-        lines.append(f"  sg13g2_and2_2 \\gate[{i}].clamp_gate  (\n    .A(RDL[{i}]),\n    .B(clamp_n),\n    .X(RD[{i}])\n  );")
+        lines.append(f"  sg13g2_nor2b_1 \\gate[{i}].clamp_gate  (\n    .A(clamp_low),\n    .B_N(RDL[{i}]),\n    .Y(RD[{i}])\n  );")
     lines += ["  sg13g2_tiehi _20_ (\n    .L_HI(_05_)\n  );",
-              "  sg13g2_inv_1 _06_ (\n    .A(CLAMP),\n    .Y(clamp_n)\n  );",
+              "  sg13g2_buf_1 clamp_buffer_low (\n    .A(CLAMP),\n    .X(clamp_low)\n  );",
               "  sg13g2_inv_1 _07_ (\n    .A(WLE),\n    .Y(WLOFF)\n  );"]
     for name, d in (("READY", "PD"), ("CLAMP", "PD"), ("WLE", "PD"), ("HOFF", "PD"), ("BIASON", "PD")):
         lines.append(f"  sg13g2_dfrbpq_1 {name.lower()}_reg (\n    .CLK(CLK),\n    .D({d}),\n"
@@ -38,7 +39,8 @@ def test_ports_follow_kit_order():
     text, count = sequencer_spice.convert(gate_netlist(), CELLS)
     assert count == 16 + 3 + 5
     assert text.splitlines()[0].split()[1:] == ["blerf8_sequencer"] + list(sequencer_spice.PORTS)
-    assert "Xgate_3_clamp_gate RD3 RDL3 clamp_n VDD VSS sg13g2_and2_2" in text
+    assert "Xgate_3_clamp_gate RD3 clamp_low RDL3 VDD VSS sg13g2_nor2b_1" in text
+    assert "Xclamp_buffer_low clamp_low CLAMP VDD VSS sg13g2_buf_1" in text
     assert "Xready_reg READY CLK PD n05 VDD VSS sg13g2_dfrbpq_1" in text
     assert "[" not in text and "\\" not in text
 

@@ -52,7 +52,7 @@ Xrleb_wire rleb 0 cparasitic c=12.8f
 
 * Route to the clamp gate, the gate and its load
 Xroute q 0 cparasitic c=40f
-Xclampgate rd q vdd vdd 0 sg13g2_and2_2
+Xclampgate rd 0 q vdd 0 sg13g2_nor2b_1
 Xrd_wire rd 0 cparasitic c=20f
 Xrd_load rd_load rd bench 0 sg13g2_inv_1
 

@@ -39,19 +39,19 @@ Each input pin drives only transistor gates, so its load is a few femtofarads.
 
 ## Timing
 
-Every input, PD included, must be stable 0.4 ns before the rising edge of CLK, with edges of about 0.1 ns at the pins. The setup bench writes and reads six words with WA, WD, WE, RA, RE and PD all changing exactly 0.4 ns before their capturing edges, and reads 96 of 96 bits right, with both READY samples, at every corner. Its sources change 0.4 ns before the clock source's edge, and CLK and the inputs pass through kit buffers (sg13g2_buf_4 and sg13g2_buf_1) with 100 ps edges at their inputs.
+Every input except PD must be stable 0.4 ns before the rising edge of CLK, and PD 0.45 ns, with edges of about 0.1 ns at the pins. The setup bench writes and reads six words with WA, WD, WE, RA and RE changing exactly 0.4 ns and PD 0.45 ns before their capturing edges, and reads 96 of 96 bits right, with both READY samples, at every corner and at ss, 1.08 V, 125 C. Its sources change that long before the clock source's edge, and CLK and the inputs pass through kit buffers (sg13g2_buf_4 and sg13g2_buf_1) with 100 ps edges at their inputs.
 
-The input latches close from the first stage of the clock, so their hold time at the pins is negative at every corner, and every other bench changes the inputs at the clock source's edge. PD goes through a port buffer and hold buffers of the routed sequencer to a kit flip-flop (sg13g2_dfrbpq_1). The setup and hold that the model bench finds by bisection on one input latch and on that flip-flop, each with the macro's clock and loads, are these (source: model, `make model-corners` at commit f447e9b):
+The input latches close from the first stage of the clock, so their hold time at the pins is negative at every corner, and every other bench changes the inputs at the clock source's edge. PD goes straight to a kit flip-flop (sg13g2_dfrbpq_1), and through one gate to three more. The setup and hold that the model bench finds by bisection on one input latch and on that flip-flop, each with the macro's clock and loads, are these (source: model, `make model-corners` at RUN_MODEL):
 
 | Corner | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.23 | -0.10 | 0.21 | -0.19 |
-| ss, 1.08 V, -40 C | 0.33 | -0.14 | 0.34 | -0.32 |
-| ff, 1.32 V, 125 C | 0.19 | -0.08 | 0.15 | -0.13 |
-| sf, 1.08 V, -40 C | 0.28 | -0.10 | 0.27 | -0.22 |
-| fs, 1.08 V, 125 C | 0.29 | -0.14 | 0.27 | -0.25 |
+| tt, 1.2 V, 27 C | 0.23 | -0.10 | 0.10 | -0.08 |
+| ss, 1.08 V, -40 C | 0.33 | -0.14 | 0.17 | -0.14 |
+| ff, 1.32 V, 125 C | 0.19 | -0.08 | 0.07 | -0.05 |
+| sf, 1.08 V, -40 C | 0.28 | -0.10 | 0.14 | -0.09 |
+| fs, 1.08 V, 125 C | 0.29 | -0.14 | 0.13 | -0.11 |
 
-Every setup lies inside the 0.4 ns asked above, and every hold is below zero, so an input may change at the edge itself, as it does in every bench. OpenSTA on the routed sequencer with the kit's slow Liberty (1.08 V, 125 C, a corner outside the specification's) needs PD 0.51 ns ahead of the edge (`doc/flow.md`). Where PD or CLK reaches the macro with edges much slower than 0.1 ns, allow that figure.
+Every setup lies inside the setup asked above, and every hold is below zero, so an input may change at the edge itself, as it does in every bench. The flow constrains PD at its published setup, and OpenSTA on the routed sequencer meets 0.45 ns with 13 ps to spare at the kit's slow Liberty (1.08 V, 125 C), while 0.4 ns misses there by about 40 ps through the gates ahead of BIASON and CLAMP (`doc/flow.md`). Where PD or CLK reaches the macro with edges much slower than 0.1 ns, allow more.
 
 Read access is the time from CLK at 50% to RD valid at 50%, the slower of RD rising and RD falling. The output hold is the shortest time from CLK to RD leaving its old level (90% falling or 10% rising) over every read. RD can change twice in a read: the read latch opens while the sense output still shows the precharged bitline, so a read of a 1 after a 1 dips towards 0 for the time given as the dip. Treat RD as unknown from the output hold to the access time. The read bench reads each word with the other 15 cells of its column holding the opposite value, on the extracted slice with 14 further columns as loads on the read wordline, and checks RD again at the next rising edge.
 
@@ -124,17 +124,43 @@ The plot is the butterfly of the worst sample, sf sample 28 of that sign-off run
 
 Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 335 uW (3.3 pJ per cycle, 320 of 320 read bits correct) against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted).
 
-Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` at commit f447e9b):
+Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted, RUN_CI), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` at RUN_MODEL):
 
-| Corner | Supply current (uA) | VSSA (mV) | VDDP (mV) | Model: array, header, sequencer (uA) | Model sum (uA) |
-|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.0130 | 239 | 23 | 0.00266, 0.00138, 0.00901 | 0.0130 |
-| ss, 1.08 V, -40 C | 0.000523 | 296 | 248 | 0.0000841, 0.0000404, 0.000420 | 0.000545 |
-| ff, 1.32 V, 125 C | 2.73 | 313 | 22 | 0.672, 0.387, 1.68 | 2.74 |
-| sf, 1.08 V, -40 C | 0.00252 | 299 | 132 | 0.000280, 0.000279, 0.00204 | 0.00260 |
-| fs, 1.08 V, 125 C | 0.432 | 246 | 40 | 0.150, 0.0946, 0.192 | 0.436 |
+SLEEP_TABLE
 
-The limit is 3.0 uA at ff, 1.32 V, 125 C, met with 2.73 uA. The stretch goal of 1.5 uA is not met. The routed sequencer and its clamp gates draw 1.68 uA of it, more than the 1.26 uA of the synthesised netlist before the flow added its clock tree, port and hold buffers (`doc/device_figures.md` has the earlier split). The model's header figure holds VDDP at 0 V, so it is an upper bound.
+The limit is 3.0 uA at ff, 1.32 V, 125 C, and the stretch goal of 1.5 uA is met there with SLEEP_FF uA. The project's own row sleep_current_low holds it at 1.5 uA in every sign-off, so a later change cannot raise it unseen. The margin is thin, about 1%, and the split below shows where it goes. The model's header figure holds VDDP at 0 V, so it is an upper bound.
+
+The split comes from `make sleep-split CORNER=ff` (run of 2026-12-26 on the design of COMMIT_MAIN, schematic column, 1.485 uA against the extracted slice's SLEEP_FF uA). It runs the sleep bench and reads, at the end of the sleep, the drain current of every transistor that draws from VDD, summed by group, and of the array's off devices.
+
+| Group | Devices | Current at ff (uA) |
+|---|---|---|
+| Sequencer flip-flops | 7 sg13g2_dfrbpq_1 | 0.598 |
+| RD clamp gates | 16 sg13g2_nor2b_1 | 0.140 |
+| Sequencer logic | 4 gates and 2 inverters | 0.105 |
+| Clamp-net buffers | 2 sg13g2_buf_1 | 0.040 |
+| Tie cell | 1 sg13g2_tiehi | 0.003 |
+| Clock tree, port and hold buffers | none in the routed netlist | 0 |
+| Header switch | 170 um pmos, VDDP collapsed to 12 mV | 0.182 |
+| Header driver | its two pmos on VDD | 0.018 |
+| Footer driver | its pmos on VDD | 0.015 |
+| Cell pull-ups that are off | 256 | 0.151 |
+| Cell pull-ups that are on, feeding the leakage below | 256 | 0.177 |
+| Sum of the devices that draw from VDD | | 1.429 |
+| Supply current of the same run | | 1.485 |
+
+The rest of the supply current, 0.056 uA, is junction current of the n-wells and drains, which the split leaves out. Within the array, the on pull-ups feed the off pull-downs (0.065 uA), the access devices (0.160 uA, into the floating write bitlines) and the read stacks (0.002 uA). The footer's diodes carry 0.129 uA and its bypass 0.032 uA, and the write drivers and precharge devices carry 0.166 uA from the bitlines to VSS.
+
+Four changes, made in this order on the working tree of 2026-12-26 and each measured at ff with the sleep bench, took the sleep current at ff from 2.73 uA to SLEEP_FF uA:
+
+| Change | Sleep current at ff after it (uA) | Cost |
+|---|---|---|
+| None (the design of commit aaac702, clean-clone sign-off) | 2.73 | |
+| Cell pull-ups at L = 0.4 um instead of 0.2 um, header switch 200 um instead of 300 um with 21 pF instead of 15 pF of decoupling (split run, schematic column) | 2.41 | header turn-on 7.4 ns instead of 5.9 ns at ss, 125 C |
+| RD clamp gates from sg13g2_and2_2 to sg13g2_nor2b_1, and no clock tree, port buffers or hold buffers in the routed sequencer, which shrank from 53 to 32 cells (`signoff sim`, extracted) | 1.63 | read access 0.13 ns slower at ss, PD setup 0.45 ns instead of 0.4 ns |
+| Two footer diodes in series, which raise VSSA at ff from 0.28 to 0.53 V (`signoff sim`, extracted) | 1.52 | retention margin at sf from about 300 to 137 mV, worst of 30 samples |
+| Header switch 170 um with 22 pF (`signoff sim`, extracted) | 1.48 | header turn-on 8.2 ns at ss, 125 C, against the wake budget of 10 ns |
+
+The seven kit flip-flops now draw the largest share, and the kit has none that leaks less. The header's width is set by its droop target of 5% under the periphery's clock-edge charge at ss, 125 C (`doc/failures/header_narrow_droop.md`). A third footer diode would raise VSSA above 0.8 V at ff and leave the cells too little supply at sf, -40 C.
 
 Sleep current against temperature, from `make sleep-temperature` at commit f447e9b (sleep bench, extracted):
 
@@ -156,23 +182,34 @@ The run at ff, 0 C stopped 298 us into the sleep with "Timestep too small" and g
 
 Its parameters at each corner come from the model bench, which simulates blocks on their own with their real loads and never reads another bench's output. The read access is composed of three stages: CLK through the clock block, read decoder and wordline driver to RWL, RWL through the extracted column slice to the sense output, and the sense output through the read latch, the route and the clamp gate into the output load. A 0 read after a 1 is timed from CLK through the read latch clock instead, since RD falls as soon as the latch opens onto the precharged sense output. Input and PD setup and hold come from bisections on one input latch and on the sequencer's first flip-flop, READY and the clamp from the routed sequencer with its loads, and the sleep current from the array with its footer, the header and the sequencer, each settled 100 ms (`doc/model_blocks.md`). The bench then runs the model in Icarus with these figures, measures its CLK-to-RD and compares it with the read bench on transistors at the same corner.
 
-The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at commit f447e9b. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last two columns compare the model's access time with the whole read path on transistors in the same runs.
+The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at RUN_MODEL. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last two columns compare the model's access time with the whole read path on transistors in the same runs.
 
 | Corner | Shortest CLK to RD (ns) | Access (ns) | CLK to READY (ns) | CLK to RD clamped (ns) | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) | Sleep (uA) | Access on transistors (ns) | Model error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.58 | 0.99 | 0.43 | 0.56 | 0.23 | -0.10 | 0.21 | -0.19 | 0.0131 | 1.00 | 1.4 |
-| ss, 1.08 V, -40 C | 0.96 | 1.71 | 0.69 | 0.89 | 0.33 | -0.14 | 0.34 | -0.32 | 0.000545 | 1.74 | 1.8 |
-| ff, 1.32 V, 125 C | 0.41 | 0.70 | 0.31 | 0.41 | 0.19 | -0.08 | 0.15 | -0.13 | 2.74 | 0.71 | 1.4 |
-| sf, 1.08 V, -40 C | 0.74 | 1.33 | 0.54 | 0.71 | 0.28 | -0.10 | 0.27 | -0.22 | 0.0026 | 1.36 | 1.8 |
-| fs, 1.08 V, 125 C | 0.73 | 1.26 | 0.56 | 0.71 | 0.29 | -0.14 | 0.27 | -0.25 | 0.436 | 1.28 | 1.7 |
+| tt, 1.2 V, 27 C | 0.56 | 1.06 | 0.24 | 0.94 | 0.23 | -0.10 | 0.10 | -0.08 | 0.00804 | 1.08 | 1.3 |
+| ss, 1.08 V, -40 C | 0.93 | 1.84 | 0.38 | 1.53 | 0.33 | -0.14 | 0.17 | -0.14 | 0.000378 | 1.88 | 1.8 |
+| ff, 1.32 V, 125 C | 0.40 | 0.74 | 0.17 | 0.65 | 0.19 | -0.08 | 0.07 | -0.05 | 1.49 | 0.75 | 1.2 |
+| sf, 1.08 V, -40 C | 0.72 | 1.40 | 0.29 | 1.14 | 0.28 | -0.10 | 0.14 | -0.09 | 0.0016 | 1.43 | 1.9 |
+| fs, 1.08 V, 125 C | 0.71 | 1.37 | 0.31 | 1.19 | 0.29 | -0.14 | 0.13 | -0.11 | 0.301 | 1.39 | 1.7 |
 
-The model's access time agrees with the transistors within 1.8% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave 1.37% in the run of commit f447e9b (model_read_agreement). The shortest CLK-to-RD of the model (0.58 ns at tt) and the read bench's output hold (0.57 ns) differ by at most 13 ps at any corner.
+The model's access time agrees with the transistors within 1.9% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave MODEL_AGREEMENT% in RUN_CI (model_read_agreement). The shortest CLK-to-RD of the model and the read bench's output hold differ by at most 13 ps at any corner. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
 
 Two records run on the model outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
 
 ## Sequencer place and route
 
-The sequencer and its 16 RD clamp gates are taken through the stock OpenROAD flow for ihp-sg13g2 by `scripts/flow_sequencer.sh`, with a 100 MHz clock, 5% derates and repair at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. In the run of commit f447e9b the worst slack, of setup and hold, is 0.184 ns at the slow corner and 0.077 ns at the fast one, and the router left no violation. The routed block holds 53 cells on a die of 98.3 um square. The flow adds a clock tree, port buffers, hold buffers on PD and two buffers that split the clamp net, so the benches simulate the routed netlist rather than the synthesised one (`doc/flow.md`).
+The sequencer and its 16 RD clamp gates are taken through the stock OpenROAD flow for ihp-sg13g2 by `scripts/flow_sequencer.sh`, with a 100 MHz clock, 5% derates and repair at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. PD is constrained at its published setup of 0.45 ns. In RUN_FLOW the worst slack, of setup and hold, is SLOW_SLACK ns at the slow corner (setup, PD to BIASON) and FAST_SLACK ns at the fast one (hold, PD to the first flip-flop), and the router left no violation. The routed block holds 32 cells on a die of 96.2 um square, each of which leaks while the macro sleeps:
+
+| Routed cells | Count |
+|---|---|
+| sg13g2_dfrbpq_1 | 7 |
+| sg13g2_nor2b_1, the RD clamp gates | 16 |
+| sg13g2_buf_1, splitting the clamp net | 2 |
+| sg13g2_nor2_1, sg13g2_a21o_1, sg13g2_and3_1, sg13g2_and2_1 | 4 |
+| sg13g2_inv_1 (WLOFF and the falling-edge clock) | 2 |
+| sg13g2_tiehi | 1 |
+
+CLK drives its six loads within the Liberty's fanout limit, so the flow builds no clock tree, adds no port buffers and needs no hold buffer. The benches simulate the routed netlist all the same (`doc/flow.md`).
 
 ## Planted faults
 
@@ -181,20 +218,22 @@ The sign-off applies each of these patches to a copy of the project and requires
 | Fault | Patch | Fails |
 |---|---|---|
 | The read latch's clocked input devices take each other's clock phase, so the latch passes the precharged sense output and the read data is lost | `tests/faults/read_latch_clock_swapped.patch` | read_access (read bench, which counts a wrong read as 99 ns). The model bench stops on it too, since its output stage finds no read. |
-| The header switch is drawn at the kit's minimum channel length instead of 0.5 um, so its off-state leakage at ff is about ten times larger | `tests/faults/header_minimum_length.patch` | sleep_current (4.69 uA at ff in a `signoff sim` run of the patched copy, against 3.0 uA) |
+| The header switch is drawn at the kit's minimum channel length instead of 0.5 um, so its off-state leakage at ff is about eight times larger | `tests/faults/header_minimum_length.patch` | sleep_current_low, the project's own row at 1.5 uA at ff, on a single sleep run (the 170 um switch at 0.13 um leaks about 1.7 uA there by the device figures, against 0.18 uA) |
 | The layout leaves out the VSS via of the read stacks | `tests/faults/layout_read_source_via.patch` | LVS of the column slice |
 | The sequencer sets the RD clamp from the last PD sample alone | `tests/faults/sequencer_clamp_p1.patch` | sequencer_bench (Icarus) |
 
-In the clean-clone sign-off run of commit aa65512 each fault failed its check (faults check of `signoff/blerf8.toml`, 3 of 3, and of `signoff/blerf8_column.toml`, 1 of 1). In the run of commit f447e9b the read latch fault was not counted, because the read bench then stopped on a wrong read instead of printing a failing figure. The bench now prints 99 ns for it.
+FAULTS_SENTENCE
 
 ## Layout
 
 ![Column slice](plots/column_layout.png)
 
-The column slice holds sixteen 8T cells in mirrored pairs of rows that share their VSSA rail and contact, the read precharge and keeper, the sense inverter and the write driver. It is drawn by `layout/blerf8_column.tcl` from the kit's device generators in Magic. It measures 4.42 um by 51.70 um, 228.51 um2 from the LVS check, about 10.7 um2 a bit with the row pitch of 2.42 um. It is clean in the kit's KLayout DRC and matches its schematic in netgen (the column's own sign-off in the same run, `SIGNOFF PASS`). Every n-well has a well tie to VDD and substrate ties on VSS lie in three rows, so every N+ area is within 20 um of one. The figure is made by `scripts/plot_layout.py` from the build of commit 74ac561, turned on its side. The layout script has not changed since.
+The column slice holds sixteen 8T cells in mirrored pairs of rows that share their VSSA rail and contact, the read precharge and keeper, the sense inverter and the write driver. It is drawn by `layout/blerf8_column.tcl` from the kit's device generators in Magic. It measures 4.42 um by 51.70 um, 228.51 um2 from the LVS check, about 10.7 um2 a bit with the row pitch of 2.42 um. It is clean in the kit's KLayout DRC and matches its schematic in netgen (the column's own sign-off in the same run, `SIGNOFF PASS`). Every n-well has a well tie to VDD and substrate ties on VSS lie in three rows, so every N+ area is within 20 um of one. The cell pull-ups are drawn at a channel length of 0.4 um, which cuts their leakage asleep by more than half and leaves the slice's outline unchanged. The figure is made by `scripts/plot_layout.py` from the build of RUN_LAYOUT, turned on its side.
 
 ## Differences from the plan
 
 - The PMOS n-wells of the input latches, clock, decoders, wordline drivers and read latches are tied to the periphery rail rather than to VDD, because these blocks have no VDD pin. They therefore get no reverse body bias while asleep. The header, which is tied to VDD, still sets the periphery's sleep current.
-- The routed sequencer and its 16 clamp gates draw 1.68 uA at ff, 1.32 V, 125 C (model bench), against 0.75 uA in the plan's budget. The synthesised netlist drew 1.26 uA, and the budget was split again from that in `doc/device_figures.md`.
+- The routed sequencer and its 16 clamp gates draw 0.90 uA at ff, 1.32 V, 125 C (model bench, RUN_MODEL), against 0.75 uA in the plan's budget. The clamp gates are sg13g2_nor2b_1 cells rather than AND cells, since RD = RDL and not CLAMP is exactly that cell and it leaks a quarter of an sg13g2_and2_2 asleep.
+- Two footer diodes in series set VSSA near 0.53 V at ff and 0.57 V at sf asleep, above the plan's 0.2 to 0.45 V, to cut the array's leakage. The cells keep at least 0.5 V and a retention margin above 130 mV.
+- PD's setup is 0.45 ns rather than the 0.4 ns of the other inputs, because the gates ahead of two of the sequencer's flip-flops miss 0.4 ns by about 40 ps at the kit's slow Liberty.
 - Supply power rose from 212 uW to about 325 uW once the top netlist carried an estimated wire load on every net (0.2 fF/um) and the power bench wrote every word before its window, and to 335 uW with the routed sequencer's clock tree and buffers.

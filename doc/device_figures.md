@@ -28,6 +28,9 @@ Supply current of one cell in its sleep state at ff, 1.32 V, 125 C.
 | sg13g2_and2_2 | inputs 0 | 35 nA |
 | sg13g2_and2_1 | inputs 0 | 18 nA |
 | sg13g2_inv_1 | input 0 | 5 nA |
+| sg13g2_nor2b_1 | A = 1, B_N = 0 | 9.3 nA |
+| sg13g2_buf_1 | input 1 | 18 nA |
+| sg13g2_tiehi | output high | 0.5 nA |
 
 ## Sleep budget at ff, 1.32 V, 125 C
 
@@ -35,12 +38,13 @@ The plan's lines were scaled from the slow Liberty. Split again from the figures
 
 | Part | Estimate | Basis |
 |---|---|---|
-| Header, off | 0.36 uA | 300 um of pmos at L = 0.5 um |
-| 256 cell pull-ups with the source raised | 0.3 uA | 0.15 um at L = 0.2 um, 256 of them, less drain bias |
-| Access devices into the floating write bitlines, read stacks | 0.2 uA | bitlines settle where their leakage balances |
-| Sequencer, 7 flip-flops and logic | 0.72 uA | measured |
-| 16 RD clamp gates (sg13g2_and2_2) | 0.54 uA | measured |
-| Gate drivers, wordline and read-latch clamps | 0.1 uA | |
-| Total | 2.2 uA | against the limit of 3.0 uA |
+| Header, off | 0.18 uA | 170 um of pmos at L = 0.5 um, with VDDP collapsed |
+| 256 cell pull-ups with the source raised | 0.15 uA | 0.15 um at L = 0.4 um, about 0.6 nA each |
+| Off cell pull-downs | 0.05 uA | two footer diodes in series raise VSSA to about 0.53 V |
+| Access devices into the floating write bitlines, read stacks | 0.15 uA | bitlines settle where their leakage balances |
+| Sequencer, 7 flip-flops, logic and 2 clamp buffers | 0.74 uA | measured, less the clamp gates |
+| 16 RD clamp gates (sg13g2_nor2b_1) | 0.15 uA | 16 times the cell above |
+| Gate drivers, wordline and read-latch clamps | 0.05 uA | |
+| Total | 1.47 uA | against the limit of 3.0 uA and the stretch of 1.5 uA |
 
-The measured whole-macro figure is in the README's results table. The stretch of 1.5 uA is not within reach with kit flip-flops, since the sequencer and its clamp gates alone draw 1.26 uA.
+The measured whole-macro figure and its split by device group (`make sleep-split CORNER=ff`) are in the datasheet's power section. A 0.15 um pmos leaks about three times more per um than a wide one at ff, so the pull-ups at L = 0.2 um drew 1.5 nA each. The seven flip-flops take about 0.6 uA, the largest line, and the kit has no flip-flop that leaks less.
