@@ -196,7 +196,7 @@ The landed project was read, and single-corner runs, an extraction of two abutte
    * - DM4
      - The datasheet gave the input pins' load as a few femtofarads, while CLK drives some 20 to 30 fF of gates.
      - minor
-     - Every input pin's capacitance is measured in transistors on the awake macro, rising and falling, and the datasheet's pin table gives the larger at three corners.
+     - Every pin's capacitance is measured in transistors on the awake macro, each input rising and falling with CLK high and low, and the datasheet's pin table gives the worst of three corners. CLK measures 44.7 fF at ff, more than the case's estimate, since it now drives the sequencer's flip-flops without a clock tree.
      - ``make pin-capacitance``, outside CI, with tests of its measure on known capacitors in ``tests/``. Run once and recorded in the datasheet.
    * - IR4
      - A stretch row gates nothing, so once the sleep current met 1.5 uA a later change could raise it unseen, and a drawn header would no longer be moved by a fault that patches only its schematic.

@@ -75,6 +75,7 @@ The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is c
 | `make crossings` | Each block's bench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`). |
 | `make leakage` | The device and kit-cell leakage figures that size the sleep budget. |
 | `make sleep-split` | The sleep bench with every block and group of sequencer cells on its own sensed supply branch, and the current of each group of array devices, on the schematic column, outside CI (`CORNER=ff` for the datasheet's split). |
+| `make pin-capacitance` | Measures every pin's capacitance on the awake macro at tt, ss and ff, on the schematic with the routed sequencer, and prints the pin table, outside CI (about 22 to 24 minutes a corner, `make -j2` runs two at once). |
 
 `.ci/run` installs what the build needs and calls `make test`. The targets other than `make test` run the schematics through `scripts/run_deck.py`, and the schematic bit cell carries no wire loads now that the drawn slice has taken its place, so their read and write figures are slightly optimistic. The sign-off simulates the extracted slice.
 

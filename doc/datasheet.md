@@ -17,17 +17,21 @@ The corners below are tt (1.2 V, 27 C), ss (1.08 V, -40 C, worst wire capacitanc
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| CLK | input | Clock. Addresses, data and enables are captured at its rising edge. |
-| WA[3:0], WD[15:0], WE | input | Write address, data and enable. |
-| RA[3:0], RE | input | Read address and enable. |
-| PD | input | Power-down request, synchronous to CLK. It is also the power-up reset. |
-| RD[15:0] | output | Read data. It holds the last word read outside read cycles, and is 0 from the edge after PD is first seen high until READY rises. |
-| READY | output | High while the macro accepts accesses. |
-| VDD, VSS | supply | The array and the sequencer run from VDD. The periphery runs from an internal rail behind the header. |
+| Pin | Direction | Capacitance | Description |
+|---|---|---|---|
+| CLK | input | 44.7 fF | Clock. Addresses, data and enables are captured at its rising edge. |
+| WA[3:0], WD[15:0], WE | input | 1.77 fF each | Write address, data and enable. |
+| RA[3:0], RE | input | 1.77 fF each | Read address and enable. |
+| PD | input | 9.85 fF | Power-down request, synchronous to CLK. It is also the power-up reset. |
+| RD[15:0] | output | 3.45 fF each, own | Read data. It holds the last word read outside read cycles, and is 0 from the edge after PD is first seen high until READY rises. |
+| READY | output | 2.93 fF, own | High while the macro accepts accesses. |
+| VDD, VSS | supply | | The array and the sequencer run from VDD. The periphery runs from an internal rail behind the header. |
 
-Each input pin drives only transistor gates, so its load is a few femtofarads.
+Each capacitance is the largest of the corners tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C), and every input's is at ff (source: schematic with the routed sequencer, `make pin-capacitance`, run of 2026-12-26 on the design of commit 6855f5a). The pin capacitance bench holds the whole macro awake in transistors and drives every pin through a kit buffer. One pin at a time, it takes the charge that flows into the pin over an edge and divides it by the pin's swing, rising and falling, with CLK high (input latches closed) and with CLK low (latches transparent). The table gives the largest of these. Each address, data and enable pin drives only the first inverter of its own input latch, ahead of the clocked stage, so all 26 are the same circuit. The bench measures every one of them, and they agree within 0.01 fF, with less than 0.5% between edges and clock states.
+
+CLK drives the first stage of the clock block, 11 um of gate, and the clock pins of the sequencer's flip-flops. Your clock tree must drive 39.7 fF at ss, 42.1 fF at tt and 44.7 fF at ff on this pin. PD drives the sequencer's first flip-flop and three of its gates, and its figure varies by about 3% between its edges. The top netlist carries no estimated wire on the pin nets, so add your route from the pin to these blocks.
+
+An output's own capacitance is that of the sequencer's gate that drives it, and for READY also the flip-flop input that it feeds. It is the imaginary part of the output's admittance at 100 MHz in the bias solution, with RD high at tt and ss and low at ff (2.61 fF there) and READY low at every corner. Add your load to it.
 
 ## Access rules
 
@@ -90,35 +94,29 @@ The sequencer samples PD at each rising edge. Every output is a flip-flop whose 
 
 With PD first seen high at edge n, READY falls at n, the wordlines are clamped at the fall of n, RD is clamped at n+1, the header turns off at the fall of n+1, and the footer's bypass opens at n+2, so the array's source floats up to the footer diode's voltage. With PD first seen low at edge m, the bypass closes at m, the header turns on at the fall of m, READY rises and the clamp releases at m+1, and the wordlines are enabled at the fall of m+1. The first access is accepted at m+2. If PD rises again at m+1, the entry wins and the clamp stays on.
 
-The wake bench starts the macro awake with a checkerboard stored, writes a word, reads on the entry edge, lets the sequencer enter sleep and stops CLK for 100 ms, so that VSSA and VDDP settle. It then restarts CLK, lowers PD just after edge m-1, issues a write at m+1 (which must be ignored) and reads three different words in turn. VSSA and VDDP are given when PD falls and at a tenth of the sleep.
+Two wake benches give the figures below, each at every corner (extracted, RUN_CI).
 
-| Corner | VSSA asleep (mV) | VSSA at 10 ms (mV) | VDDP asleep (mV) | PD to READY (ns) | VSSA below 20 mV after the bypass closes (ns) | VDDP within 5% after the header turns on (ns) | VDD sag (%) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 239 | 239 | 22 | 20.46 | 0.40 | 4.09 | 1.38 |
-| ss, 1.08 V, -40 C | 296 | 295 | 247 | 20.73 | 0.62 | 4.86 | 1.03 |
-| ff, 1.32 V, 125 C | 313 | 313 | 21 | 20.34 | 0.40 | 3.83 | 1.56 |
-| sf, 1.08 V, -40 C | 299 | 299 | 131 | 20.57 | 0.54 | 4.69 | 1.17 |
-| fs, 1.08 V, 125 C | 246 | 246 | 39 | 20.59 | 0.54 | 6.01 | 1.05 |
+The settled wake bench starts the macro awake with a checkerboard stored, writes a word, reads on the entry edge, lets the sequencer enter sleep and stops CLK for 100 ms. It then restarts CLK, lowers PD just after edge m-1, issues a write at m+1 (which must be ignored) and reads three different words in turn. Its figures come from the state that the transient reaches after 100 ms asleep. VSSA and VDDP are given at a tenth of the sleep and at its end, so that you can see how far they have settled. At ss and sf, -40 C, the periphery leaks so little that VDDP is still falling after 100 ms.
 
-The first read after READY returns the word written before the sleep, the write issued at m+1 leaves its word unchanged, and the read issued on the entry edge is delivered, all 16 bits of each at every corner. VDDP collapses slowly at ss and sf, -40 C, where the periphery leaks least, and its level there is harmless.
+WAKE_TABLE
+
+The unpowered wake bench starts asleep without the 100 ms sleep, with VDDP, every net between the periphery's blocks and every bitline at 0 V, the sequencer's flip-flops in their asleep state and the cells holding the same words. VSSA and the blocks' inner nodes start from the operating point. This is the longest recharge of the periphery that any sleep can leave, and it bounds the settled bench's start at the cold corners. It then runs the same wake and reads.
+
+WAKE_UNPOWERED_TABLE
+
+In both benches the first read after READY returns the word written before the sleep, the write issued at m+1 leaves its word unchanged, and in the settled bench the read issued on the entry edge is delivered, all 16 bits of each at every corner. READY does not wait for VDDP, since the sequencer runs from VDD, so PD to READY is the same from either state. VDDP is back within 5% of VDD at least 6 ns before the first access is accepted at m+2.
 
 ![Wake-up at tt](plots/wake_tt.png)
 
 The plot shows the wake bench's run at tt in that sign-off run (extracted), from PD falling after 100 ms asleep. The bypass closes at the next edge and VSSA returns to VSS within 0.4 ns, the header turns on at the falling edge after it and VDDP is back within 4 ns, READY rises 20.46 ns after PD falls, and RD[3] carries the reads of the three words after it. RD changes once before the first read, because the read latches lost their contents asleep.
 
-The hold margin of the cells at the sleep rail, with the source bias applied, is at least 281 mV, at sf (worst of 30 mismatch samples at each corner, retention bench), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA. The source of these figures is the schematic cell halves at the extracted array's VSSA.
+The hold margin of the cells at the sleep rail, with the source bias applied, is at least RET_WORST (worst of 30 mismatch samples at each corner, retention bench, RUN_CI), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA. The source of these figures is the schematic cell halves at the extracted array's VSSA. The two footer diodes in series raise VSSA to 0.5 to 0.6 V, which cut the array's leakage at ff and took the margin down from the 281 mV that one diode left.
 
-| Corner | Smallest margin (mV) | VSSA over the samples (mV) |
-|---|---|---|
-| tt, 1.2 V, 27 C | 391 | 197 to 280 |
-| ss, 1.08 V, -40 C | 319 | 253 to 334 |
-| ff, 1.32 V, 125 C | 346 | 269 to 358 |
-| sf, 1.08 V, -40 C | 281 | 254 to 340 |
-| fs, 1.08 V, 125 C | 300 | 209 to 284 |
+RET_TABLE
 
 ![Butterfly of the worst sample](plots/butterfly_worst.png)
 
-The plot is the butterfly of the worst sample, sf sample 28 of that sign-off run, at a VSSA of 340 mV with 1.08 V on the cells.
+BUTTERFLY_SENTENCE
 
 ## Power
 
