@@ -68,7 +68,7 @@ First review
    * - DR11
      - Asleep, the read-latch outputs sit between the rails and a synthesised clamp gate draws crowbar current in 16 bits.
      - minor
-     - The clamp gates are instantiated kit AND cells with the clamp on the input at VSS, and a VDD-gated NMOS holds each read-latch output at 0.
+     - The clamp gates are instantiated kit cells, kept through the flow, and a VDD-gated NMOS holds each read-latch output at 0. They were AND cells with the clamp on the input at VSS, and are sg13g2_nor2b_1 cells since the sleep work, which the held output keeps free of crowbar current.
      - Sleep bench, ``idd_ua`` at every corner. Covered, except at ss (see DR6).
    * - DR12
      - The sleep budget left out the sequencer's leakage and the bench's driver cells.
@@ -102,7 +102,7 @@ Second review
      - No setup time covered the decoder. A late WA meets the latch's setup but not the decoder's settling before the wordline clock, so the old word is written.
      - serious
      - A setup time per input that includes decoder settling is budgeted and stated in the datasheet.
-     - The setup bench writes and reads with every input changing exactly 0.4 ns before its edge, at every corner (own rows setup_function and setup_ready). Covered.
+     - The setup bench writes and reads with every input changing exactly 0.4 ns (PD 0.45 ns) before its edge, at every corner and at ss, 125 C (own rows setup_function, setup_ready and their hot rows). Covered.
    * - R3
      - With a checkerboard, a write decoder gate wired to the wrong predecode line, or two swapped data bits of equal value, still passes all 512 bits.
      - serious
