@@ -201,5 +201,5 @@ The landed project was read, and single-corner runs, an extraction of two abutte
    * - IR4
      - A stretch row gates nothing, so once the sleep current met 1.5 uA a later change could raise it unseen, and a drawn header would no longer be moved by a fault that patches only its schematic.
      - minor
-     - The own row sleep_current_low holds the sleep current at 1.5 uA at ff, 1.32 V, 125 C, added with the change that meets it. The header's fault is re-planted on the changed switch, and is re-planted in the layout script with the drawn header.
-     - Own row sleep_current_low, and the fault header_minimum_length on sleep_current. Covered for the schematic header.
+     - A gating row of the project's own at 1.5 uA at ff, 1.32 V, 125 C comes with the change that meets the stretch figure. The sleep work reached 1.52 uA, so that row is not added yet, and the stretch row prints the figure. The header's fault is re-planted on the changed switch, and is to be re-planted in the layout script with the drawn header.
+     - The fault header_minimum_length on sleep_current. Covered for the schematic header. The gating row waits for a design under 1.5 uA, and since a missed stretch row fails nothing, nothing stands in ``signoff/pending`` for it.

@@ -126,9 +126,9 @@ Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep be
 
 SLEEP_TABLE
 
-The limit is 3.0 uA at ff, 1.32 V, 125 C, and the stretch goal of 1.5 uA is met there with SLEEP_FF uA. The project's own row sleep_current_low holds it at 1.5 uA in every sign-off, so a later change cannot raise it unseen. The margin is thin, about 1%, and the split below shows where it goes. The model's header figure holds VDDP at 0 V, so it is an upper bound.
+The limit is 3.0 uA at ff, 1.32 V, 125 C, met with SLEEP_FF uA. The stretch goal of 1.5 uA is missed there by SLEEP_MISS uA after four recorded attempts, and the split and the attempts below show why. The model's header figure holds VDDP at 0 V, so it is an upper bound.
 
-The split comes from `make sleep-split CORNER=ff` (run of 2026-12-26 on the design of COMMIT_MAIN, schematic column, 1.485 uA against the extracted slice's SLEEP_FF uA). It runs the sleep bench and reads, at the end of the sleep, the drain current of every transistor that draws from VDD, summed by group, and of the array's off devices.
+The split comes from `make sleep-split CORNER=ff` (run of 2026-12-26 on the design of commit c17d53a, schematic column, 1.522 uA against the extracted slice's SLEEP_FF uA). It runs the sleep bench and reads, at the end of the sleep, the drain current of every transistor that draws from VDD, summed by group, and of the array's off devices.
 
 | Group | Devices | Current at ff (uA) |
 |---|---|---|
@@ -138,17 +138,17 @@ The split comes from `make sleep-split CORNER=ff` (run of 2026-12-26 on the desi
 | Clamp-net buffers | 2 sg13g2_buf_1 | 0.040 |
 | Tie cell | 1 sg13g2_tiehi | 0.003 |
 | Clock tree, port and hold buffers | none in the routed netlist | 0 |
-| Header switch | 170 um pmos, VDDP collapsed to 12 mV | 0.182 |
+| Header switch | 200 um pmos, VDDP collapsed to 12 mV | 0.215 |
 | Header driver | its two pmos on VDD | 0.018 |
 | Footer driver | its pmos on VDD | 0.015 |
 | Cell pull-ups that are off | 256 | 0.151 |
 | Cell pull-ups that are on, feeding the leakage below | 256 | 0.177 |
-| Sum of the devices that draw from VDD | | 1.429 |
-| Supply current of the same run | | 1.485 |
+| Sum of the devices that draw from VDD | | 1.461 |
+| Supply current of the same run | | 1.522 |
 
-The rest of the supply current, 0.056 uA, is junction current of the n-wells and drains, which the split leaves out. Within the array, the on pull-ups feed the off pull-downs (0.065 uA), the access devices (0.160 uA, into the floating write bitlines) and the read stacks (0.002 uA). The footer's diodes carry 0.129 uA and its bypass 0.032 uA, and the write drivers and precharge devices carry 0.166 uA from the bitlines to VSS.
+The rest of the supply current, 0.061 uA, is junction current of the n-wells and drains, which the split leaves out. Within the array, the on pull-ups feed the off pull-downs (0.065 uA), the access devices (0.160 uA, into the floating write bitlines) and the read stacks (0.002 uA). The footer's diodes carry 0.129 uA and its bypass 0.032 uA, and the write drivers and precharge devices carry 0.166 uA from the bitlines to VSS.
 
-Four changes, made in this order on the working tree of 2026-12-26 and each measured at ff with the sleep bench, took the sleep current at ff from 2.73 uA to SLEEP_FF uA:
+Five changes, made in this order on the working tree of 2026-12-26 and each measured at ff with the sleep bench, took the sleep current at ff from 2.73 uA to SLEEP_FF uA. The fourth met the stretch goal and broke a wake row, so it was taken back:
 
 | Change | Sleep current at ff after it (uA) | Cost |
 |---|---|---|
@@ -156,9 +156,9 @@ Four changes, made in this order on the working tree of 2026-12-26 and each meas
 | Cell pull-ups at L = 0.4 um instead of 0.2 um, header switch 200 um instead of 300 um with 21 pF instead of 15 pF of decoupling (split run, schematic column) | 2.41 | header turn-on 7.4 ns instead of 5.9 ns at ss, 125 C |
 | RD clamp gates from sg13g2_and2_2 to sg13g2_nor2b_1, and no clock tree, port buffers or hold buffers in the routed sequencer, which shrank from 53 to 32 cells (`signoff sim`, extracted) | 1.63 | read access 0.13 ns slower at ss, PD setup 0.45 ns instead of 0.4 ns |
 | Two footer diodes in series, which raise VSSA at ff from 0.28 to 0.53 V (`signoff sim`, extracted) | 1.52 | retention margin at sf from about 300 to 137 mV, worst of 30 samples |
-| Header switch 170 um with 22 pF (`signoff sim`, extracted) | 1.48 | header turn-on 8.2 ns at ss, 125 C, against the wake budget of 10 ns |
+| Header switch 170 um with 22 pF (`signoff sim`, extracted) | 1.48 | VDDP 8.4 ns to recover at fs, and the write issued at m+1 was carried out there (8 of 16 bits of wake_ignored_write), so the switch went back to 200 um |
 
-The seven kit flip-flops now draw the largest share, and the kit has none that leaks less. The header's width is set by its droop target of 5% under the periphery's clock-edge charge at ss, 125 C (`doc/failures/header_narrow_droop.md`). A third footer diode would raise VSSA above 0.8 V at ff and leave the cells too little supply at sf, -40 C.
+The seven kit flip-flops now draw the largest share, 0.6 uA, and the kit has none that leaks less. The header's width is bounded from below twice: by its droop target of 5% under the periphery's clock-edge charge at ss, 125 C (`doc/failures/header_narrow_droop.md`), and by the recovery of VDDP before the write that must be ignored at m+1 (`doc/failures/header_ignored_write.md`). A third footer diode would raise VSSA above 0.8 V at ff and leave the cells too little supply at sf, -40 C. What is left is a few small lines of 10 to 40 nA each (the footer and header drivers, the clamp-net buffers), together short of the 0.02 uA needed only with little margin, so the figure stands at SLEEP_FF uA.
 
 Sleep current against temperature, from `make sleep-temperature` at commit f447e9b (sleep bench, extracted):
 

@@ -38,13 +38,13 @@ The plan's lines were scaled from the slow Liberty. Split again from the figures
 
 | Part | Estimate | Basis |
 |---|---|---|
-| Header, off | 0.18 uA | 170 um of pmos at L = 0.5 um, with VDDP collapsed |
+| Header, off | 0.21 uA | 200 um of pmos at L = 0.5 um, with VDDP collapsed |
 | 256 cell pull-ups with the source raised | 0.15 uA | 0.15 um at L = 0.4 um, about 0.6 nA each |
 | Off cell pull-downs | 0.05 uA | two footer diodes in series raise VSSA to about 0.53 V |
 | Access devices into the floating write bitlines, read stacks | 0.15 uA | bitlines settle where their leakage balances |
 | Sequencer, 7 flip-flops, logic and 2 clamp buffers | 0.74 uA | measured, less the clamp gates |
 | 16 RD clamp gates (sg13g2_nor2b_1) | 0.15 uA | 16 times the cell above |
 | Gate drivers, wordline and read-latch clamps | 0.05 uA | |
-| Total | 1.47 uA | against the limit of 3.0 uA and the stretch of 1.5 uA |
+| Total | 1.50 uA | against the limit of 3.0 uA and the stretch of 1.5 uA |
 
 The measured whole-macro figure and its split by device group (`make sleep-split CORNER=ff`) are in the datasheet's power section. A 0.15 um pmos leaks about three times more per um than a wide one at ff, so the pull-ups at L = 0.2 um drew 1.5 nA each. The seven flip-flops take about 0.6 uA, the largest line, and the kit has no flip-flop that leaks less.
