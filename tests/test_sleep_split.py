@@ -101,3 +101,50 @@ def test_figures_are_read_and_a_missing_or_garbled_one_fails():
         sleep_split.figures(output, ["header_switch", "flops"])
     with pytest.raises(SystemExit, match="unreadable"):
         sleep_split.figures(output.replace("0.4", "0.4.1"), ["header_switch"])
+
+
+KNOWN_DECK = """* Drain current sums on a known circuit
+.subckt inv a y vdd vss
+XMP y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMN y a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+Vdd vdd 0 {vdd}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+X1 low y1 vdd 0 inv
+X2 low y2 vdd 0 inv
+X3 high y3 vdd 0 inv
+.control
+tran 1n 20n
+let idd_ua = -i(vdd)[length(time) - 1] * 1e6
+echo "idd_ua = $&idd_ua"
+"""
+
+
+def test_drain_current_sums_match_the_supply_of_a_known_circuit(tmp_path):
+    # Two inverters with a low input leak through their off nmos, one with a high input through
+    # its off pmos. Each on device carries the leakage of the off device below or above it.
+    devices = [("x1.xmp.nsg13_lv_pmos", "on_pull_ups"), ("x2.xmp.nsg13_lv_pmos", "on_pull_ups"),
+               ("x1.xmn.nsg13_lv_nmos", "off_pull_downs"), ("x2.xmn.nsg13_lv_nmos", "off_pull_downs"),
+               ("x1.xmn.nsg13_lv_nmos", "one_off_pull_down"),
+               ("x3.xmp.nsg13_lv_pmos", "off_pull_up"), ("x3.xmn.nsg13_lv_nmos", "on_pull_down")]
+    deck = tmp_path / "known.sp"
+    deck.write_text(KNOWN_DECK + "\n".join(sleep_split.split_lines(devices)) + "\n.endc\n.end\n")
+    print("running the known circuit at ff")
+    done = sleep_split.subprocess.run([sys.executable, str(sleep_split.ROOT / "scripts" / "run_deck.py"), str(deck), "ff",
+                                       "--dir", str(tmp_path / "run")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = sleep_split.figures(done.stdout, ["on_pull_ups", "off_pull_downs", "one_off_pull_down", "off_pull_up",
+                                              "on_pull_down"])
+    assert found["idd_ua"] > 0.01
+
+    # The devices on VDD carry the supply current, less the junction current of the drains
+    supply = found["device_on_pull_ups_ua"] + found["device_off_pull_up_ua"]
+    assert 0.8 * found["idd_ua"] < supply <= 1.01 * found["idd_ua"]
+
+    # The on devices carry the off devices' leakage, and the drains' junction current too
+    assert found["device_on_pull_ups_ua"] == pytest.approx(found["device_off_pull_downs_ua"], rel=0.05)
+    assert found["device_on_pull_down_ua"] == pytest.approx(found["device_off_pull_up_ua"], rel=0.05)
+
+    # A group of two equal devices sums to twice one of them
+    assert found["device_off_pull_downs_ua"] == pytest.approx(2 * found["device_one_off_pull_down_ua"], rel=0.01)
