@@ -44,7 +44,7 @@ The figures come from RUN_CI (`.ci/run`, which calls `make test`). "Extracted" m
 | wake_first_read | 16 bits | WAKE_FIRST | every corner | extracted | WAKE_FIRST_STATUS |
 | sleep_current | at most 3.0 uA | SLEEP_FF uA | ff | extracted | SLEEP_STATUS (stretch 1.5 uA missed after four attempts, see below) |
 | supply_power | at most 400 uW | POWER_UW uW | tt | extracted | POWER_STATUS |
-| model_read_agreement | at most 15% | MODEL_AGREEMENT% | tt | model against extracted | MODEL_STATUS (1.9% at worst over the five corners in `make model-corners`) |
+| model_read_agreement | at most 15% | MODEL_AGREEMENT% | tt | model against extracted | MODEL_STATUS (1.8% at worst over the five corners in `make model-corners`) |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | SEQ_FIGS | RTL and routed netlist in Icarus | logic | SEQ_STATUS |
 | flow_slack_slow, flow_slack_fast | slack at least 0 | SLOW_SLACK ns, FAST_SLACK ns | slow and fast Liberty, PD at its 0.45 ns setup | routed sequencer | FLOW_STATUS |
 | flow_violations | 0 | FLOW_VIOLATIONS | | routed sequencer | FLOW_V_STATUS |

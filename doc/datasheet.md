@@ -45,7 +45,7 @@ An output's own capacitance is that of the sequencer's gate that drives it, and 
 
 Every input except PD must be stable 0.4 ns before the rising edge of CLK, and PD 0.45 ns, with edges of about 0.1 ns at the pins. The setup bench writes and reads six words with WA, WD, WE, RA and RE changing exactly 0.4 ns and PD 0.45 ns before their capturing edges, and reads 96 of 96 bits right, with both READY samples, at every corner and at ss, 1.08 V, 125 C. Its sources change that long before the clock source's edge, and CLK and the inputs pass through kit buffers (sg13g2_buf_4 and sg13g2_buf_1) with 100 ps edges at their inputs.
 
-The input latches close from the first stage of the clock, so their hold time at the pins is negative at every corner, and every other bench changes the inputs at the clock source's edge. PD goes straight to a kit flip-flop (sg13g2_dfrbpq_1), and through one gate to three more. The setup and hold that the model bench finds by bisection on one input latch and on that flip-flop, each with the macro's clock and loads, are these (source: model, `make model-corners` at RUN_MODEL):
+The input latches close from the first stage of the clock, so their hold time at the pins is negative at every corner, and every other bench changes the inputs at the clock source's edge. PD goes straight to a kit flip-flop (sg13g2_dfrbpq_1), and through one gate to three more. The setup and hold that the model bench finds by bisection on one input latch and on that flip-flop, each with the macro's clock and loads, are these (source: model, `make model-corners` at commit c17d53a (the design of this sign-off)):
 
 | Corner | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) |
 |---|---|---|---|---|
@@ -61,24 +61,24 @@ Read access is the time from CLK at 50% to RD valid at 50%, the slower of RD ris
 
 | Corner | Access (ns) | RD rising (ns) | RD falling (ns) | Output hold (ns) | Dip (ns) | CLK to RWL at 90% (ns) |
 |---|---|---|---|---|---|---|
-| tt, 1.2 V, -40 C | 1.00 | 1.00 | 0.60 | 0.56 | 0.48 | 0.34 |
-| tt, 1.2 V, 125 C | 1.03 | 1.03 | 0.63 | 0.58 | 0.50 | 0.37 |
-| ss, 1.08 V, -40 C | 1.74 | 1.74 | 1.00 | 0.94 | 0.88 | 0.56 |
-| ss, 1.08 V, 125 C | 1.67 | 1.67 | 0.99 | 0.93 | 0.82 | 0.56 |
-| ff, 1.32 V, -40 C | 0.65 | 0.65 | 0.39 | 0.37 | 0.31 | 0.23 |
-| ff, 1.32 V, 125 C | 0.71 | 0.71 | 0.43 | 0.40 | 0.35 | 0.26 |
-| sf, 1.08 V, -40 C | 1.36 | 1.36 | 0.78 | 0.73 | 0.69 | 0.43 |
-| sf, 1.08 V, 125 C | 1.30 | 1.30 | 0.76 | 0.71 | 0.64 | 0.44 |
-| fs, 1.08 V, -40 C | 1.30 | 1.30 | 0.77 | 0.73 | 0.64 | 0.45 |
-| fs, 1.08 V, 125 C | 1.28 | 1.28 | 0.77 | 0.72 | 0.63 | 0.46 |
+| tt, 1.2 V, -40 C | 1.07 | 1.07 | 0.60 | 0.55 | 0.70 | 0.34 |
+| tt, 1.2 V, 125 C | 1.11 | 1.11 | 0.63 | 0.57 | 0.74 | 0.36 |
+| ss, 1.08 V, -40 C | 1.87 | 1.87 | 1.01 | 0.92 | 1.25 | 0.56 |
+| ss, 1.08 V, 125 C | 1.80 | 1.80 | 1.00 | 0.91 | 1.20 | 0.56 |
+| ff, 1.32 V, -40 C | 0.69 | 0.69 | 0.39 | 0.36 | 0.44 | 0.23 |
+| ff, 1.32 V, 125 C | 0.75 | 0.75 | 0.43 | 0.39 | 0.49 | 0.26 |
+| sf, 1.08 V, -40 C | 1.43 | 1.43 | 0.79 | 0.71 | 0.91 | 0.43 |
+| sf, 1.08 V, 125 C | 1.36 | 1.36 | 0.78 | 0.70 | 0.88 | 0.43 |
+| fs, 1.08 V, -40 C | 1.41 | 1.41 | 0.77 | 0.71 | 0.94 | 0.45 |
+| fs, 1.08 V, 125 C | 1.39 | 1.39 | 0.77 | 0.70 | 0.94 | 0.46 |
 
-The access time is at most 1.74 ns against the specification's limit of 4.0 ns (stretch 3.0 ns). On the drawn slice alone, with the read bench at ss, 1.08 V, the column's own sign-off gives 1.73 ns at -40 C and 1.66 ns at 125 C (extracted).
+The access time is at most 1.87 ns against the specification's limit of 4.0 ns (stretch 3.0 ns). It grew by about 0.13 ns at ss with the sg13g2_nor2b_1 clamp gate, whose output rises through two PMOS in series. On the drawn slice alone, with the read bench at ss, 1.08 V, the column's own sign-off gives 1.87 ns at -40 C and 1.79 ns at 125 C (extracted).
 
 ![Read of row 3 at ss, 1.08 V, -40 C](plots/read_ss.png)
 
-The plot shows the read bench's run at ss, 1.08 V, -40 C in that sign-off run (extracted): RWL and the read latch clock rise about 0.5 ns after CLK, RD b falls as soon as the latch opens onto the precharged sense output, and RD a rises when the bitline has discharged, 1.74 ns after CLK. It is drawn by `scripts/plot_figures.py` (`make plots`) from the waveforms that the read bench writes.
+The plot shows the read bench's run at ss, 1.08 V, -40 C in that sign-off run (extracted): RWL and the read latch clock rise about 0.5 ns after CLK, RD b falls as soon as the latch opens onto the precharged sense output, and RD a rises when the bitline has discharged, 1.87 ns after CLK. It is drawn by `scripts/plot_figures.py` (`make plots`) from the waveforms that the read bench writes.
 
-Write: the stored node crosses its complement at most 0.20 ns (ss) after the write wordline reaches 50%, worst of 30 mismatch samples at each corner (write bench, extracted), against the limit of 2.0 ns. The wordline is high for the 5 ns high phase.
+Write: the stored node crosses its complement at most 0.20 ns (ss) after the write wordline reaches 50%, worst of 30 mismatch samples at each corner (write bench, extracted, RUN_CI), against the limit of 2.0 ns. The wordline is high for the 5 ns high phase, and the longer cell pull-ups make the flip faster than before at sf (0.15 ns).
 
 ## Power-down and wake-up
 
@@ -110,19 +110,25 @@ In both benches the first read after READY returns the word written before the s
 
 The plot shows the wake bench's run at tt in that sign-off run (extracted), from PD falling after 100 ms asleep. The bypass closes at the next edge and VSSA returns to VSS within 0.4 ns, the header turns on at the falling edge after it and VDDP is back within 4 ns, READY rises 20.46 ns after PD falls, and RD[3] carries the reads of the three words after it. RD changes once before the first read, because the read latches lost their contents asleep.
 
-The hold margin of the cells at the sleep rail, with the source bias applied, is at least RET_WORST (worst of 30 mismatch samples at each corner, retention bench, RUN_CI), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA. The source of these figures is the schematic cell halves at the extracted array's VSSA. The two footer diodes in series raise VSSA to 0.5 to 0.6 V, which cut the array's leakage at ff and took the margin down from the 281 mV that one diode left.
+The hold margin of the cells at the sleep rail, with the source bias applied, is at least 137 mV, at sf (worst of 30 mismatch samples at each corner, retention bench, RUN_CI), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA. The source of these figures is the schematic cell halves at the extracted array's VSSA. The two footer diodes in series raise VSSA to 0.35 to 0.62 V over the corners, which cut the array's leakage at ff and took the margin down from the 281 mV that one diode left.
 
-RET_TABLE
+| Corner | Smallest margin (mV) | VSSA over the samples (mV) |
+|---|---|---|
+| tt, 1.2 V, 27 C | 309 | 383 to 469 |
+| ss, 1.08 V, -40 C | 181 | 505 to 580 |
+| ff, 1.32 V, 125 C | 276 | 486 to 590 |
+| sf, 1.08 V, -40 C | 137 | 521 to 619 |
+| fs, 1.08 V, 125 C | 256 | 354 to 414 |
 
 ![Butterfly of the worst sample](plots/butterfly_worst.png)
 
-BUTTERFLY_SENTENCE
+The plot is the butterfly of the worst sample, sf sample 10 of that sign-off run, at a VSSA of 617 mV with 1.08 V on the cells.
 
 ## Power
 
 Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 335 uW (3.3 pJ per cycle, 320 of 320 read bits correct) against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted).
 
-Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted, RUN_CI), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` at RUN_MODEL):
+Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted, RUN_CI), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` at commit c17d53a (the design of this sign-off)):
 
 SLEEP_TABLE
 
@@ -180,17 +186,17 @@ The run at ff, 0 C stopped 298 us into the sleep with "Timestep too small" and g
 
 Its parameters at each corner come from the model bench, which simulates blocks on their own with their real loads and never reads another bench's output. The read access is composed of three stages: CLK through the clock block, read decoder and wordline driver to RWL, RWL through the extracted column slice to the sense output, and the sense output through the read latch, the route and the clamp gate into the output load. A 0 read after a 1 is timed from CLK through the read latch clock instead, since RD falls as soon as the latch opens onto the precharged sense output. Input and PD setup and hold come from bisections on one input latch and on the sequencer's first flip-flop, READY and the clamp from the routed sequencer with its loads, and the sleep current from the array with its footer, the header and the sequencer, each settled 100 ms (`doc/model_blocks.md`). The bench then runs the model in Icarus with these figures, measures its CLK-to-RD and compares it with the read bench on transistors at the same corner.
 
-The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at RUN_MODEL. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last two columns compare the model's access time with the whole read path on transistors in the same runs.
+The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at commit c17d53a (the design of this sign-off). Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last two columns compare the model's access time with the whole read path on transistors in the same runs.
 
 | Corner | Shortest CLK to RD (ns) | Access (ns) | CLK to READY (ns) | CLK to RD clamped (ns) | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) | Sleep (uA) | Access on transistors (ns) | Model error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.56 | 1.06 | 0.24 | 0.94 | 0.23 | -0.10 | 0.10 | -0.08 | 0.00804 | 1.08 | 1.3 |
-| ss, 1.08 V, -40 C | 0.93 | 1.84 | 0.38 | 1.53 | 0.33 | -0.14 | 0.17 | -0.14 | 0.000378 | 1.88 | 1.8 |
-| ff, 1.32 V, 125 C | 0.40 | 0.74 | 0.17 | 0.65 | 0.19 | -0.08 | 0.07 | -0.05 | 1.49 | 0.75 | 1.2 |
-| sf, 1.08 V, -40 C | 0.72 | 1.40 | 0.29 | 1.14 | 0.28 | -0.10 | 0.14 | -0.09 | 0.0016 | 1.43 | 1.9 |
-| fs, 1.08 V, 125 C | 0.71 | 1.37 | 0.31 | 1.19 | 0.29 | -0.14 | 0.13 | -0.11 | 0.301 | 1.39 | 1.7 |
+| tt, 1.2 V, 27 C | 0.56 | 1.06 | 0.24 | 0.94 | 0.23 | -0.10 | 0.10 | -0.08 | 0.00817 | 1.08 | 1.3 |
+| ss, 1.08 V, -40 C | 0.93 | 1.84 | 0.38 | 1.53 | 0.33 | -0.14 | 0.17 | -0.14 | 0.000381 | 1.87 | 1.7 |
+| ff, 1.32 V, 125 C | 0.40 | 0.74 | 0.17 | 0.65 | 0.19 | -0.08 | 0.07 | -0.05 | 1.52 | 0.75 | 1.2 |
+| sf, 1.08 V, -40 C | 0.72 | 1.40 | 0.29 | 1.14 | 0.28 | -0.10 | 0.14 | -0.09 | 0.00163 | 1.43 | 1.8 |
+| fs, 1.08 V, 125 C | 0.71 | 1.37 | 0.31 | 1.19 | 0.29 | -0.14 | 0.13 | -0.11 | 0.31 | 1.39 | 1.6 |
 
-The model's access time agrees with the transistors within 1.9% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave MODEL_AGREEMENT% in RUN_CI (model_read_agreement). The shortest CLK-to-RD of the model and the read bench's output hold differ by at most 13 ps at any corner. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
+The model's access time agrees with the transistors within 1.8% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave MODEL_AGREEMENT% in RUN_CI (model_read_agreement). The shortest CLK-to-RD of the model and the read bench's output hold differ by at most 13 ps at any corner. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
 
 Two records run on the model outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
 
@@ -231,7 +237,7 @@ The column slice holds sixteen 8T cells in mirrored pairs of rows that share the
 ## Differences from the plan
 
 - The PMOS n-wells of the input latches, clock, decoders, wordline drivers and read latches are tied to the periphery rail rather than to VDD, because these blocks have no VDD pin. They therefore get no reverse body bias while asleep. The header, which is tied to VDD, still sets the periphery's sleep current.
-- The routed sequencer and its 16 clamp gates draw 0.90 uA at ff, 1.32 V, 125 C (model bench, RUN_MODEL), against 0.75 uA in the plan's budget. The clamp gates are sg13g2_nor2b_1 cells rather than AND cells, since RD = RDL and not CLAMP is exactly that cell and it leaks a quarter of an sg13g2_and2_2 asleep.
+- The routed sequencer and its 16 clamp gates draw 0.90 uA at ff, 1.32 V, 125 C (model bench, commit c17d53a (the design of this sign-off)), against 0.75 uA in the plan's budget. The clamp gates are sg13g2_nor2b_1 cells rather than AND cells, since RD = RDL and not CLAMP is exactly that cell and it leaks a quarter of an sg13g2_and2_2 asleep.
 - Two footer diodes in series set VSSA near 0.53 V at ff and 0.57 V at sf asleep, above the plan's 0.2 to 0.45 V, to cut the array's leakage. The cells keep at least 0.5 V and a retention margin above 130 mV.
 - PD's setup is 0.45 ns rather than the 0.4 ns of the other inputs, because the gates ahead of two of the sequencer's flip-flops miss 0.4 ns by about 40 ps at the kit's slow Liberty.
 - Supply power rose from 212 uW to about 325 uW once the top netlist carried an estimated wire load on every net (0.2 fF/um) and the power bench wrote every word before its window, and to 335 uW with the routed sequencer's clock tree and buffers.

@@ -84,25 +84,25 @@ The sequencer part holds the blerf8_sequencer and its clamp gates on their own s
 
 ## Results
 
-The figures below come from `make model-corners` at RUN_MODEL, which runs the model bench of the sign-off at every corner (the extracted column slice, the routed sequencer of `build/blerf8_sequencer.spice`).
+The figures below come from `make model-corners` at commit c17d53a (the design of this sign-off), which runs the model bench of the sign-off at every corner (the extracted column slice, the routed sequencer of `build/blerf8_sequencer.spice`).
 
 | Corner | setup_ns | hold_ns | pd_setup_ns | pd_hold_ns | ready_ns | clamp_ns | release_ns |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.225 | -0.100 | 0.099 | -0.080 | 0.237 | 0.937 | 0.836 |
-| ss, 1.08 V, -40 C | 0.326 | -0.136 | 0.166 | -0.135 | 0.380 | 1.526 | 1.392 |
+| tt, 1.2 V, 27 C | 0.225 | -0.100 | 0.099 | -0.080 | 0.237 | 0.937 | 0.837 |
+| ss, 1.08 V, -40 C | 0.326 | -0.136 | 0.166 | -0.135 | 0.379 | 1.527 | 1.391 |
 | ff, 1.32 V, 125 C | 0.195 | -0.083 | 0.074 | -0.053 | 0.167 | 0.646 | 0.620 |
-| sf, 1.08 V, -40 C | 0.282 | -0.101 | 0.136 | -0.089 | 0.292 | 1.140 | 1.091 |
+| sf, 1.08 V, -40 C | 0.282 | -0.101 | 0.136 | -0.089 | 0.292 | 1.140 | 1.092 |
 | fs, 1.08 V, 125 C | 0.293 | -0.140 | 0.125 | -0.111 | 0.308 | 1.185 | 1.058 |
 
 Rising data sets the input setup and falling data the input hold at every corner. The largest input setup, 0.33 ns at ss, lies inside the 0.4 ns that the datasheet asks, and PD's, 0.17 ns at ss, inside its 0.45 ns (the blerf8 datasheet, section Timing). PD now reaches the first flip-flop with no port or hold buffer, which halves its setup against the earlier routed netlist, and READY leaves its flip-flop with no output buffer. The RD clamp passes through a clamp-net buffer and an sg13g2_nor2b_1, whose two series PMOS make clamp_ns and release_ns longer than with the earlier AND gates.
 
 | Corner | sleep_array_ua | sleep_header_ua | sleep_sequencer_ua | sleep_ua | VSSA (mV) | Whole macro (uA) |
 |---|---|---|---|---|---|---|
-| tt | 0.00174 | 0.000824 | 0.00547 | 0.00804 | 420.9 | WHOLE_TT |
-| ss | 6.46e-05 | 2.51e-05 | 0.000288 | 0.000378 | 540.8 | WHOLE_SS |
-| ff | 0.361 | 0.227 | 0.899 | 1.49 | 531.8 | WHOLE_FF |
-| sf | 0.000169 | 0.000171 | 0.00126 | 0.0016 | 565.1 | WHOLE_SF |
-| fs | 0.11 | 0.0559 | 0.136 | 0.301 | 381.8 | WHOLE_FS |
+| tt | 0.00174 | 0.000953 | 0.00547 | 0.00817 | 420.9 | WHOLE_TT |
+| ss | 6.46e-05 | 2.86e-05 | 0.000288 | 0.000381 | 540.8 | WHOLE_SS |
+| ff | 0.361 | 0.264 | 0.899 | 1.52 | 531.8 | WHOLE_FF |
+| sf | 0.000169 | 0.000196 | 0.00126 | 0.00163 | 565.1 | WHOLE_SF |
+| fs | 0.11 | 0.0648 | 0.136 | 0.31 | 381.8 | WHOLE_FS |
 
 The last column is the whole macro's sleep current from the sleep bench in RUN_CI. WHOLE_SENTENCE
 
