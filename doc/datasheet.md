@@ -98,7 +98,13 @@ Two wake benches give the figures below, each at every corner (extracted, RUN_CI
 
 The settled wake bench starts the macro awake with a checkerboard stored, writes a word, reads on the entry edge, lets the sequencer enter sleep and stops CLK for 100 ms. It then restarts CLK, lowers PD just after edge m-1, issues a write at m+1 (which must be ignored) and reads three different words in turn. Its figures come from the state that the transient reaches after 100 ms asleep. VSSA and VDDP are given at a tenth of the sleep and at its end, so that you can see how far they have settled. At ss and sf, -40 C, the periphery leaks so little that VDDP is still falling after 100 ms.
 
-WAKE_TABLE
+| Corner | VSSA at 10 ms / 100 ms (mV) | VDDP at 10 ms / 100 ms (mV) | PD to READY (ns) | VSSA below 20 mV after the bypass closes (ns) | VDDP within 5% after the header turns on (ns) | VDD sag (%) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 422 / 422 | 15 / 15 | 20.26 | 0.54 | 5.89 | 1.30 |
+| ss, 1.08 V, -40 C | 424 / 540 | 334 / 225 | 20.41 | 0.90 | 6.22 | 1.04 |
+| ff, 1.32 V, 125 C | 532 / 532 | 14 / 14 | 20.19 | 0.54 | 5.80 | 1.44 |
+| sf, 1.08 V, -40 C | 564 / 565 | 149 / 107 | 20.31 | 0.79 | 6.02 | 1.20 |
+| fs, 1.08 V, 125 C | 385 / 385 | 27 / 27 | 20.33 | 0.70 | 7.41 | 0.96 |
 
 The unpowered wake bench starts asleep without the 100 ms sleep, with VDDP, every net between the periphery's blocks and every bitline at 0 V, the sequencer's flip-flops in their asleep state and the cells holding the same words. VSSA and the blocks' inner nodes start from the operating point. This is the longest recharge of the periphery that any sleep can leave, and it bounds the settled bench's start at the cold corners. It then runs the same wake and reads.
 
@@ -108,7 +114,7 @@ In both benches the first read after READY returns the word written before the s
 
 ![Wake-up at tt](plots/wake_tt.png)
 
-The plot shows the wake bench's run at tt in that sign-off run (extracted), from PD falling after 100 ms asleep. The bypass closes at the next edge and VSSA returns to VSS within 0.4 ns, the header turns on at the falling edge after it and VDDP is back within 4 ns, READY rises 20.46 ns after PD falls, and RD[3] carries the reads of the three words after it. RD changes once before the first read, because the read latches lost their contents asleep.
+The plot shows the settled wake bench's run at tt in that sign-off run (extracted), from PD falling after 100 ms asleep. The bypass closes at the next edge and VSSA returns to VSS within 0.6 ns, the header turns on at the falling edge after it and VDDP is back within 6 ns, READY rises 20.26 ns after PD falls, and RD[3] carries the reads of the three words after it. RD changes once before the first read, because the read latches lost their contents asleep.
 
 The hold margin of the cells at the sleep rail, with the source bias applied, is at least 137 mV, at sf (worst of 30 mismatch samples at each corner, retention bench, RUN_CI), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA. The source of these figures is the schematic cell halves at the extracted array's VSSA. The two footer diodes in series raise VSSA to 0.35 to 0.62 V over the corners, which cut the array's leakage at ff and took the margin down from the 281 mV that one diode left.
 
