@@ -42,11 +42,11 @@ The figures come from RUN_CI (`.ci/run`, which calls `make test`). "Extracted" m
 | macro_typical, macro | 512 bits | MACRO_BITS | every corner | extracted | MACRO_STATUS |
 | wake_up | at most 25 ns | WAKE_WORST | WAKE_WHERE | extracted | WAKE_STATUS |
 | wake_first_read | 16 bits | WAKE_FIRST | every corner | extracted | WAKE_FIRST_STATUS |
-| sleep_current | at most 3.0 uA | SLEEP_FF uA | ff | extracted | SLEEP_STATUS (stretch 1.5 uA missed after four attempts, see below) |
+| sleep_current | at most 3.0 uA | 1.52 uA | ff | extracted | SLEEP_STATUS (stretch 1.5 uA missed after four attempts, see below) |
 | supply_power | at most 400 uW | POWER_UW uW | tt | extracted | POWER_STATUS |
-| model_read_agreement | at most 15% | MODEL_AGREEMENT% | tt | model against extracted | MODEL_STATUS (1.8% at worst over the five corners in `make model-corners`) |
+| model_read_agreement | at most 15% | 1.26% | tt | model against extracted | MODEL_STATUS (1.8% at worst over the five corners in `make model-corners`) |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | SEQ_FIGS | RTL and routed netlist in Icarus | logic | SEQ_STATUS |
-| flow_slack_slow, flow_slack_fast | slack at least 0 | SLOW_SLACK ns, FAST_SLACK ns | slow and fast Liberty, PD at its 0.45 ns setup | routed sequencer | FLOW_STATUS |
+| flow_slack_slow, flow_slack_fast | slack at least 0 | 0.013 ns, 0.030 ns | slow and fast Liberty, PD at its 0.45 ns setup | routed sequencer | FLOW_STATUS |
 | flow_violations | 0 | FLOW_VIOLATIONS | | routed sequencer | FLOW_V_STATUS |
 | read_access on the slice alone (`blerf8_column`) | at most 4.0 ns | COLUMN_READ ns | ss, -40 C | extracted | met |
 | macro_addressing (own row) | 256 bits | ADDRESS_BITS | tt | extracted | ADDRESS_STATUS |
@@ -56,7 +56,7 @@ The figures come from RUN_CI (`.ci/run`, which calls `make test`). "Extracted" m
 | setup_function_hot, setup_ready_hot (own rows) | 96 bits, 2 samples | SETUP_HOT_FIGS | ss, 1.08 V, 125 C | extracted | SETUP_HOT_STATUS |
 | Planted faults (two circuit, one layout, one logic) | each fails its check | FAULTS_FIG | | | FAULTS_STATUS |
 
-The sleep current at ff, 1.32 V, 125 C came down from 2.73 uA to SLEEP_FF uA through cuts in the sequencer, the cell pull-ups, the header and the footer, and misses the stretch figure of 1.5 uA by SLEEP_MISS uA. A fourth attempt reached 1.48 uA with a narrower header, which let a write that must be ignored through at fs, and was taken back. The seven kit flip-flops of the sequencer now draw 0.6 uA of it, and the header's width is held up by its droop target and by the wake. The split by device group, the attempts and this analysis are in the datasheet's power section (`doc/datasheet.md`) and in `doc/failures/sleep_stretch_attempts.md`.
+The sleep current at ff, 1.32 V, 125 C came down from 2.73 uA to 1.52 uA through cuts in the sequencer, the cell pull-ups, the header and the footer, and misses the stretch figure of 1.5 uA by 0.02 uA. A fourth attempt reached 1.48 uA with a narrower header, which let a write that must be ignored through at fs, and was taken back. The seven kit flip-flops of the sequencer now draw 0.6 uA of it, and the header's width is held up by its droop target and by the wake. The split by device group, the attempts and this analysis are in the datasheet's power section (`doc/datasheet.md`) and in `doc/failures/sleep_stretch_attempts.md`.
 
 The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is clean in DRC (`signoff/blerf8_column.toml`, `SIGNOFF PASS`).
 
@@ -89,29 +89,17 @@ The build uses the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE
 
 The project needs the `signoff` command, which judges every figure against the specification's limits at each corner and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. `signoff/blerf8.toml` (the whole macro, kind models) includes the locked limits in `signoff/blerf8.limits.toml`, and `signoff/blerf8_column.toml` (the drawn slice, kind analog) includes `signoff/blerf8_column.limits.toml`.
 
-In the clean-clone run of commit aa65512 both configurations gave `SIGNOFF PASS`. The one item left in `signoff/pending` is the project's own key `layout_rules`, which the sign-off does not judge: the own script for the kit rules LU.b and wide-line spacing on the drawn slice is not written, because the project writes no check that the sign-off makes, and the sign-off's DRC check runs the kit's deck, which holds these rules.
+In RUN_CI both configurations gave SIGNOFF_VERDICTS. The one item left in `signoff/pending` is the project's own key `layout_rules`, which the sign-off does not judge: the own script for the kit rules LU.b and wide-line spacing on the drawn slice is not written, because the project writes no check that the sign-off makes, and the sign-off's DRC check runs the kit's deck, which holds these rules. The stretch rows read_access_stretch (met) and sleep_current_stretch (missed at ff by 0.02 uA) are printed and gate nothing, so neither stands in the pending list.
 
 ## Run times
 
-In the clean-clone sign-off run of 2026-12-25 at commit aa65512 (`.ci/run`, which calls `make test`), on this project's 8-core machine, `signoff/blerf8_column.toml` took 1.0 min of wall time and 1.8 min of CPU time and `signoff/blerf8.toml` took 62.1 min of wall time and 401.7 min of CPU time, from the times that `make signoff` logs. The whole `.ci/run`, with the build (the flow took 46 s) and the unit tests, took 63.9 min. The figures of the results table come from the run of commit f447e9b, whose spec check passed 20 of 20 rows with the same benches; it ran beside `make model-corners` and `make sleep-temperature`, so its times are not used here.
+In RUN_CI, on this project's 8-core machine, `signoff/blerf8_column.toml` took COLUMN_WALL min of wall time and COLUMN_CPU min of CPU time and `signoff/blerf8.toml` took MACRO_WALL min of wall time and MACRO_CPU min of CPU time, from the times that `make signoff` logs. The whole `.ci/run`, with the build and the unit tests, took CI_WALL min. For its first 35 minutes the machine also ran a few runs of its own outside CI (the sleep split, two wake runs and `make model-corners`, at most five ngspice threads), so these times are a little long.
 
-That is over the aim of 30 minutes for CI by about 34 minutes, within CI's 120. The five runs of the macro bench, each up to 40 minutes, and the address and power runs at typical set its length, and `signoff` starts them after the read, write and retention runs, which come first in the specification's order of rows. The planted faults add 11.8 minutes at the end.
+That is over the aim of 30 minutes for CI, within CI's 120. The five runs of the macro bench, each about 40 minutes, and the address and power runs at typical set its length. The runs that the sleep work added are short: the unpowered wake bench at five corners, the setup bench at ss, 125 C and the sleep bench at ff, -40 C. The header's fault now moves the sleep row, which reruns the sleep bench at each corner.
 
-Each bench run is one ngspice thread. These are the slowest runs of each bench in that sign-off run, wall time on a fully loaded machine. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run: the macro bench's was raised from 80 to 90 minutes and the power bench's from 45 to 50 after this run, which needed 40.3 and 22.4 minutes.
+Each bench run is one ngspice thread. The table gives, for each bench in that run, its runs, their wall times added up, which on a machine with a thread for each run is close to their CPU time, and its slowest run. They are taken from the times at which each run's folder was written. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run.
 
-| Bench | Rows | Runs | Slowest run |
-|---|---|---|---|
-| macro | macro_typical, macro | 5 | 40.3 min (ss) |
-| power | supply_power | 1 | 22.4 min (tt) |
-| address | macro_addressing | 1 | 20.8 min (tt) |
-| wake | wake_up, wake_first_read, wake_entry_read, wake_ignored_write | 5 | 8.3 min (ss) |
-| setup | setup_function, setup_ready | 5 | 6.6 min (ss) |
-| model | model_read_agreement | 1 | 4.6 min (tt) |
-| sleep | sleep_current | 5 | 4.2 min (fs) |
-| read | read_access | 10 | 1.1 min (ff, -40) |
-| flow | flow_slack_slow, flow_slack_fast, flow_violations | 1 | 58 s |
-| retention | retention_snm | 150 | 24 s (fs sample 29) |
-| write | write_time | 150 | 4 s (ff sample 15) |
+BENCH_TIMES
 
 ## Documents
 

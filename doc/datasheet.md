@@ -136,11 +136,18 @@ Supply power at tt, 1.2 V, 27 C with one read and one write of random data to di
 
 Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted, RUN_CI), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` at commit c17d53a (the design of this sign-off)):
 
-SLEEP_TABLE
+| Corner | Supply current (uA) | VSSA (mV) | VDDP (mV) | Model: array, header, sequencer (uA) | Model sum (uA) |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.00812 | 422 | 15 | 0.00174, 0.000953, 0.00547 | 0.00817 |
+| ss, 1.08 V, -40 C | 0.000365 | 540 | 226 | 6.46e-05, 2.86e-05, 0.000288 | 0.000381 |
+| ff, 1.32 V, 125 C | 1.52 | 532 | 14 | 0.361, 0.264, 0.899 | 1.52 |
+| sf, 1.08 V, -40 C | 0.00158 | 565 | 108 | 0.000169, 0.000196, 0.00126 | 0.00163 |
+| fs, 1.08 V, 125 C | 0.307 | 385 | 27 | 0.11, 0.0648, 0.136 | 0.31 |
+| ff, 1.32 V, -40 C | 0.0162 | 474 | 36 | not run by the model bench | |
 
-The limit is 3.0 uA at ff, 1.32 V, 125 C, met with SLEEP_FF uA. The stretch goal of 1.5 uA is missed there by SLEEP_MISS uA after four recorded attempts, and the split and the attempts below show why. The model's header figure holds VDDP at 0 V, so it is an upper bound.
+The limit is 3.0 uA at ff, 1.32 V, 125 C, met with 1.52 uA. The stretch goal of 1.5 uA is missed there by 0.02 uA after four recorded attempts, and the split and the attempts below show why. The model's header figure holds VDDP at 0 V, so it is an upper bound.
 
-The split comes from `make sleep-split CORNER=ff` (run of 2026-12-26 on the design of commit c17d53a, schematic column, 1.522 uA against the extracted slice's SLEEP_FF uA). It runs the sleep bench and reads, at the end of the sleep, the drain current of every transistor that draws from VDD, summed by group, and of the array's off devices.
+The split comes from `make sleep-split CORNER=ff` (run of 2026-12-26 on the design of commit c17d53a, schematic column, 1.522 uA against the extracted slice's 1.52 uA). It runs the sleep bench and reads, at the end of the sleep, the drain current of every transistor that draws from VDD, summed by group, and of the array's off devices.
 
 | Group | Devices | Current at ff (uA) |
 |---|---|---|
@@ -160,7 +167,7 @@ The split comes from `make sleep-split CORNER=ff` (run of 2026-12-26 on the desi
 
 The rest of the supply current, 0.061 uA, is junction current of the n-wells and drains, which the split leaves out. Within the array, the on pull-ups feed the off pull-downs (0.065 uA), the access devices (0.160 uA, into the floating write bitlines) and the read stacks (0.002 uA). The footer's diodes carry 0.129 uA and its bypass 0.032 uA, and the write drivers and precharge devices carry 0.166 uA from the bitlines to VSS.
 
-Five changes, made in this order on the working tree of 2026-12-26 and each measured at ff with the sleep bench, took the sleep current at ff from 2.73 uA to SLEEP_FF uA. The fourth met the stretch goal and broke a wake row, so it was taken back:
+Five changes, made in this order on the working tree of 2026-12-26 and each measured at ff with the sleep bench, took the sleep current at ff from 2.73 uA to 1.52 uA. The fourth met the stretch goal and broke a wake row, so it was taken back:
 
 | Change | Sleep current at ff after it (uA) | Cost |
 |---|---|---|
@@ -170,21 +177,10 @@ Five changes, made in this order on the working tree of 2026-12-26 and each meas
 | Two footer diodes in series, which raise VSSA at ff from 0.28 to 0.53 V (`signoff sim`, extracted) | 1.52 | retention margin at sf from about 300 to 137 mV, worst of 30 samples |
 | Header switch 170 um with 22 pF (`signoff sim`, extracted) | 1.48 | VDDP 8.4 ns to recover at fs, and the write issued at m+1 was carried out there (8 of 16 bits of wake_ignored_write), so the switch went back to 200 um |
 
-The seven kit flip-flops now draw the largest share, 0.6 uA, and the kit has none that leaks less. The header's width is bounded from below twice: by its droop target of 5% under the periphery's clock-edge charge at ss, 125 C (`doc/failures/header_narrow_droop.md`), and by the recovery of VDDP before the write that must be ignored at m+1 (`doc/failures/header_ignored_write.md`). A third footer diode would raise VSSA above 0.8 V at ff and leave the cells too little supply at sf, -40 C. What is left is a few small lines of 10 to 40 nA each (the footer and header drivers, the clamp-net buffers), together short of the 0.02 uA needed only with little margin, so the figure stands at SLEEP_FF uA.
+The seven kit flip-flops now draw the largest share, 0.6 uA, and the kit has none that leaks less. The header's width is bounded from below twice: by its droop target of 5% under the periphery's clock-edge charge at ss, 125 C (`doc/failures/header_narrow_droop.md`), and by the recovery of VDDP before the write that must be ignored at m+1 (`doc/failures/header_ignored_write.md`). A third footer diode would raise VSSA above 0.8 V at ff and leave the cells too little supply at sf, -40 C. What is left is a few small lines of 10 to 40 nA each (the footer and header drivers, the clamp-net buffers), together short of the 0.02 uA needed only with little margin, so the figure stands at 1.52 uA.
 
-Sleep current against temperature, from `make sleep-temperature` at commit f447e9b (sleep bench, extracted):
+The sleep bench also runs at ff, 1.32 V, -40 C in every sign-off, as a printed row, so that the table above gives the sleep current at both ends of the temperature range at the fast corner: 0.0162 uA at -40 C against 1.52 uA at 125 C, and 0.00812 uA at tt, 1.2 V, 27 C. The finer sweep of `make sleep-temperature` (-40, 0, 27, 85 and 125 C at tt and ff) and its plot were made on the design before the sleep work, with 2.73 uA at ff, 125 C, and have not been run again on this design.
 
-| Temperature (C) | tt, 1.2 V (uA) | ff, 1.32 V, best wires (uA) |
-|---|---|---|
-| -40 | 0.00349 | 0.0232 |
-| 0 | 0.00634 | no figure (the run stopped) |
-| 27 | 0.0130 | 0.110 |
-| 85 | 0.116 | 0.756 |
-| 125 | 0.552 | 2.73 |
-
-The run at ff, 0 C stopped 298 us into the sleep with "Timestep too small" and gave no figure (`doc/failures/sleep_sweep_ff_cold.md`). It stays in the sweep as a miss, and the plot marks it with a dotted line.
-
-![Sleep current against temperature](plots/sleep_temperature.png)
 
 ## Timed model
 
@@ -202,13 +198,13 @@ The table is the committed corner file (`model/blerf8_corners.svh`), made by `ma
 | sf, 1.08 V, -40 C | 0.72 | 1.40 | 0.29 | 1.14 | 0.28 | -0.10 | 0.14 | -0.09 | 0.00163 | 1.43 | 1.8 |
 | fs, 1.08 V, 125 C | 0.71 | 1.37 | 0.31 | 1.19 | 0.29 | -0.14 | 0.13 | -0.11 | 0.31 | 1.39 | 1.6 |
 
-The model's access time agrees with the transistors within 1.8% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave MODEL_AGREEMENT% in RUN_CI (model_read_agreement). The shortest CLK-to-RD of the model and the read bench's output hold differ by at most 13 ps at any corner. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
+The model's access time agrees with the transistors within 1.8% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave 1.26% in RUN_CI (model_read_agreement). The shortest CLK-to-RD of the model and the read bench's output hold differ by at most 13 ps at any corner. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
 
 Two records run on the model outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
 
 ## Sequencer place and route
 
-The sequencer and its 16 RD clamp gates are taken through the stock OpenROAD flow for ihp-sg13g2 by `scripts/flow_sequencer.sh`, with a 100 MHz clock, 5% derates and repair at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. PD is constrained at its published setup of 0.45 ns. In RUN_FLOW the worst slack, of setup and hold, is SLOW_SLACK ns at the slow corner (setup, PD to BIASON) and FAST_SLACK ns at the fast one (hold, PD to the first flip-flop), and the router left no violation. The routed block holds 32 cells on a die of 96.2 um square, each of which leaks while the macro sleeps:
+The sequencer and its 16 RD clamp gates are taken through the stock OpenROAD flow for ihp-sg13g2 by `scripts/flow_sequencer.sh`, with a 100 MHz clock, 5% derates and repair at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. PD is constrained at its published setup of 0.45 ns. In RUN_FLOW the worst slack, of setup and hold, is 0.013 ns at the slow corner (setup, PD to BIASON) and 0.030 ns at the fast one (hold, PD to the first flip-flop), and the router left no violation. The routed block holds 32 cells on a die of 96.2 um square, each of which leaks while the macro sleeps:
 
 | Routed cells | Count |
 |---|---|

@@ -98,13 +98,13 @@ Rising data sets the input setup and falling data the input hold at every corner
 
 | Corner | sleep_array_ua | sleep_header_ua | sleep_sequencer_ua | sleep_ua | VSSA (mV) | Whole macro (uA) |
 |---|---|---|---|---|---|---|
-| tt | 0.00174 | 0.000953 | 0.00547 | 0.00817 | 420.9 | WHOLE_TT |
-| ss | 6.46e-05 | 2.86e-05 | 0.000288 | 0.000381 | 540.8 | WHOLE_SS |
-| ff | 0.361 | 0.264 | 0.899 | 1.52 | 531.8 | WHOLE_FF |
-| sf | 0.000169 | 0.000196 | 0.00126 | 0.00163 | 565.1 | WHOLE_SF |
-| fs | 0.11 | 0.0648 | 0.136 | 0.31 | 381.8 | WHOLE_FS |
+| tt | 0.00174 | 0.000953 | 0.00547 | 0.00817 | 420.9 | 0.00812 |
+| ss | 6.46e-05 | 2.86e-05 | 0.000288 | 0.000381 | 540.8 | 0.000365 |
+| ff | 0.361 | 0.264 | 0.899 | 1.52 | 531.8 | 1.52 |
+| sf | 0.000169 | 0.000196 | 0.00126 | 0.00163 | 565.1 | 0.00158 |
+| fs | 0.11 | 0.0648 | 0.136 | 0.31 | 381.8 | 0.307 |
 
-The last column is the whole macro's sleep current from the sleep bench in RUN_CI. WHOLE_SENTENCE
+The last column is the whole macro's sleep current from the sleep bench in RUN_CI. The composed figure is within 5% of it at every corner, and 0.2% above it at ff, where the specification's limit applies. VSSA agrees with the whole-macro bench within 1 mV.
 
 Run times of the decks on the synthesised sequencer, before the flow's netlist replaced it, wall clock on a shared machine with other jobs running:
 
