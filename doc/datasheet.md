@@ -108,7 +108,15 @@ The settled wake bench starts the macro awake with a checkerboard stored, writes
 
 The unpowered wake bench starts asleep without the 100 ms sleep, with VDDP, every net between the periphery's blocks and every bitline at 0 V, the sequencer's flip-flops in their asleep state and the cells holding the same words. VSSA and the blocks' inner nodes start from the operating point. This is the longest recharge of the periphery that any sleep can leave, and it bounds the settled bench's start at the cold corners. It then runs the same wake and reads.
 
-WAKE_UNPOWERED_TABLE
+| Corner | VSSA when PD falls (mV) | VDDP when PD falls (mV) | PD to READY (ns) | VSSA below 20 mV after the bypass closes (ns) | VDDP within 5% after the header turns on (ns) | VDD sag (%) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 338 | -0.4 | 20.26 | 0.50 | 5.89 | 1.30 |
+| ss, 1.08 V, -40 C | 540 | -0.3 | 20.41 | 0.88 | 6.40 | 1.06 |
+| ff, 1.32 V, 125 C | 331 | 0.5 | 20.19 | 0.45 | 5.79 | 1.45 |
+| sf, 1.08 V, -40 C | 564 | -0.4 | 20.31 | 0.79 | 6.05 | 1.21 |
+| fs, 1.08 V, 125 C | 185 | 0.0 | 20.33 | 0.53 | 7.43 | 0.96 |
+
+The bitlines are held at 0 V at the start, because the operating point fails at ss, -40 C with them floating. Held there, they draw each cell's low node down through its access device, so at tt, ff and fs VSSA starts lower than after the settled sleep (338, 331 and 185 mV against 422, 532 and 385 mV). At those corners the settled bench's VDDP has fallen to 14 to 27 mV, so the settled bench gives the wake from the true VSSA with VDDP near 0 V. At ss and sf the two starts share VSSA within 2 mV.
 
 In both benches the first read after READY returns the word written before the sleep, the write issued at m+1 leaves its word unchanged, and in the settled bench the read issued on the entry edge is delivered, all 16 bits of each at every corner. READY does not wait for VDDP, since the sequencer runs from VDD, so PD to READY is the same from either state. VDDP is back within 5% of VDD at least 6 ns before the first access is accepted at m+2.
 
@@ -132,7 +140,7 @@ The plot is the butterfly of the worst sample, sf sample 10 of that sign-off run
 
 ## Power
 
-Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 335 uW (3.3 pJ per cycle, 320 of 320 read bits correct) against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted).
+Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 323 uW (3.2 pJ per cycle, 320 of 320 read bits correct) against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted, RUN_CI). It fell from 335 uW with the smaller routed sequencer.
 
 Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted, RUN_CI), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` at commit c17d53a (the design of this sign-off)):
 
@@ -242,4 +250,4 @@ The column slice holds sixteen 8T cells in mirrored pairs of rows that share the
 - The routed sequencer and its 16 clamp gates draw 0.90 uA at ff, 1.32 V, 125 C (model bench, commit c17d53a (the design of this sign-off)), against 0.75 uA in the plan's budget. The clamp gates are sg13g2_nor2b_1 cells rather than AND cells, since RD = RDL and not CLAMP is exactly that cell and it leaks a quarter of an sg13g2_and2_2 asleep.
 - Two footer diodes in series set VSSA near 0.53 V at ff and 0.57 V at sf asleep, above the plan's 0.2 to 0.45 V, to cut the array's leakage. The cells keep at least 0.5 V and a retention margin above 130 mV.
 - PD's setup is 0.45 ns rather than the 0.4 ns of the other inputs, because the gates ahead of two of the sequencer's flip-flops miss 0.4 ns by about 40 ps at the kit's slow Liberty.
-- Supply power rose from 212 uW to about 325 uW once the top netlist carried an estimated wire load on every net (0.2 fF/um) and the power bench wrote every word before its window, and to 335 uW with the routed sequencer's clock tree and buffers.
+- Supply power rose from 212 uW to about 325 uW once the top netlist carried an estimated wire load on every net (0.2 fF/um) and the power bench wrote every word before its window, and to 335 uW with the routed sequencer's clock tree and buffers. Without them it is 323 uW.
