@@ -17,9 +17,12 @@ export FAST_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES = $(TYP_LIB_FILES)
 
-# Size the core for the power grid, whose first TopMetal1 strap needs a core
-# about 55 um wide. At the usual utilization the core is 44 um wide.
-export CORE_UTILIZATION = 15
+# Size the core for the power grid, whose TopMetal2 straps need a core about
+# 55 um wide. At the usual utilization the core is 44 um wide. The die is fixed
+# rather than set by a utilization, so that a netlist of a few cells fewer
+# still gets its straps: this is the die that 15% utilization gave 32 cells.
+export DIE_AREA = 0 0 96.235 96.235
+export CORE_AREA = 17.5 17.5 78.735 78.735
 
 # Keep the RD clamp gates
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_clamps.tcl

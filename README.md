@@ -39,21 +39,21 @@ The figures come from RUN_CI (`.ci/run`, which calls `make test`). "Extracted" m
 | read_access | at most 4.0 ns | 1.87 ns | ss, -40 C | extracted | met at every corner and both temperatures (stretch 3.0 ns met) |
 | write_time (30 samples) | at most 2.0 ns | 0.20 ns | ss | extracted | met at every corner |
 | retention_snm (30 samples) | at least 60 mV | 137 mV | sf | schematic cell halves at the extracted array's VSSA | met at every corner |
-| macro_typical, macro | 512 bits | MACRO_BITS | every corner | extracted | MACRO_STATUS |
-| wake_up | at most 25 ns | WAKE_WORST | WAKE_WHERE | extracted | WAKE_STATUS |
-| wake_first_read | 16 bits | WAKE_FIRST | every corner | extracted | WAKE_FIRST_STATUS |
-| sleep_current | at most 3.0 uA | 1.52 uA | ff | extracted | SLEEP_STATUS (stretch 1.5 uA missed after four attempts, see below) |
-| supply_power | at most 400 uW | POWER_UW uW | tt | extracted | POWER_STATUS |
-| model_read_agreement | at most 15% | 1.26% | tt | model against extracted | MODEL_STATUS (1.8% at worst over the five corners in `make model-corners`) |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | SEQ_FIGS | RTL and routed netlist in Icarus | logic | SEQ_STATUS |
-| flow_slack_slow, flow_slack_fast | slack at least 0 | 0.013 ns, 0.030 ns | slow and fast Liberty, PD at its 0.45 ns setup | routed sequencer | FLOW_STATUS |
-| flow_violations | 0 | FLOW_VIOLATIONS | | routed sequencer | FLOW_V_STATUS |
-| read_access on the slice alone (`blerf8_column`) | at most 4.0 ns | COLUMN_READ ns | ss, -40 C | extracted | met |
-| macro_addressing (own row) | 256 bits | ADDRESS_BITS | tt | extracted | ADDRESS_STATUS |
-| wake_entry_read, wake_ignored_write (own rows) | 16 bits each | WAKE_OWN | every corner | extracted | WAKE_OWN_STATUS |
-| wake_up_unpowered, wake_first_read_unpowered (own rows, from VDDP at 0 V) | at most 25 ns, 16 bits | WAKEU_FIGS | every corner | extracted | WAKEU_STATUS |
-| setup_function, setup_ready (own rows) | 96 bits, 2 samples | SETUP_FIGS | every corner | extracted | SETUP_STATUS |
-| setup_function_hot, setup_ready_hot (own rows) | 96 bits, 2 samples | SETUP_HOT_FIGS | ss, 1.08 V, 125 C | extracted | SETUP_HOT_STATUS |
+| macro_typical, macro | 512 bits | 512 bits | every corner | extracted | met at every corner |
+| wake_up | at most 25 ns | 20.41 ns | ss | extracted | met at every corner |
+| wake_first_read | 16 bits | 16 bits | every corner | extracted | met |
+| sleep_current | at most 3.0 uA | 1.52 uA | ff | extracted | met at every corner (stretch 1.5 uA missed after four attempts, see below) |
+| supply_power | at most 400 uW | 323 uW | tt | extracted | met |
+| model_read_agreement | at most 15% | 1.26% | tt | model against extracted | met (1.8% at worst over the five corners in `make model-corners`) |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | RTL and routed netlist in Icarus | logic | met |
+| flow_slack_slow, flow_slack_fast | slack at least 0 | 0.013 ns, 0.030 ns | slow and fast Liberty, PD at its 0.45 ns setup | routed sequencer | met |
+| flow_violations | 0 | 0 | | routed sequencer | met |
+| read_access on the slice alone (`blerf8_column`) | at most 4.0 ns | 1.87 ns | ss, -40 C | extracted | met |
+| macro_addressing (own row) | 256 bits | 256 bits | tt | extracted | met |
+| wake_entry_read, wake_ignored_write (own rows) | 16 bits each | 16 and 16 | every corner | extracted | met |
+| wake_up_unpowered, wake_first_read_unpowered (own rows, from VDDP at 0 V) | at most 25 ns, 16 bits | 20.41 ns (ss), 16 bits | every corner | extracted | met at every corner |
+| setup_function, setup_ready (own rows) | 96 bits, 2 samples | 96 and 2 | every corner | extracted | met |
+| setup_function_hot, setup_ready_hot (own rows) | 96 bits, 2 samples | 96 and 2 | ss, 1.08 V, 125 C | extracted | met |
 | Planted faults (two circuit, one layout, one logic) | each fails its check | FAULTS_FIG | | | FAULTS_STATUS |
 
 The sleep current at ff, 1.32 V, 125 C came down from 2.73 uA to 1.52 uA through cuts in the sequencer, the cell pull-ups, the header and the footer, and misses the stretch figure of 1.5 uA by 0.02 uA. A fourth attempt reached 1.48 uA with a narrower header, which let a write that must be ignored through at fs, and was taken back. The seven kit flip-flops of the sequencer now draw 0.6 uA of it, and the header's width is held up by its droop target and by the wake. The split by device group, the attempts and this analysis are in the datasheet's power section (`doc/datasheet.md`) and in `doc/failures/sleep_stretch_attempts.md`.
@@ -95,11 +95,27 @@ In RUN_CI both configurations gave SIGNOFF_VERDICTS. The one item left in `signo
 
 In RUN_CI, on this project's 8-core machine, `signoff/blerf8_column.toml` took COLUMN_WALL min of wall time and COLUMN_CPU min of CPU time and `signoff/blerf8.toml` took MACRO_WALL min of wall time and MACRO_CPU min of CPU time, from the times that `make signoff` logs. The whole `.ci/run`, with the build and the unit tests, took CI_WALL min. For its first 35 minutes the machine also ran a few runs of its own outside CI (the sleep split, two wake runs and `make model-corners`, at most five ngspice threads), so these times are a little long.
 
-That is over the aim of 30 minutes for CI, within CI's 120. The five runs of the macro bench, each about 40 minutes, and the address and power runs at typical set its length. The runs that the sleep work added are short: the unpowered wake bench at five corners, the setup bench at ss, 125 C and the sleep bench at ff, -40 C. The header's fault now moves the sleep row, which reruns the sleep bench at each corner.
+That is over the aim of 30 minutes for CI, within CI's 120. The five runs of the macro bench, each 40 to 55 minutes, and the address and power runs at typical set its length. The runs that the sleep work added are short: the unpowered wake bench at five corners, the setup bench at ss, 125 C and the sleep bench at ff, -40 C. The header's fault now moves the sleep row, which reruns the sleep bench at each corner.
 
-Each bench run is one ngspice thread. The table gives, for each bench in that run, its runs, their wall times added up, which on a machine with a thread for each run is close to their CPU time, and its slowest run. They are taken from the times at which each run's folder was written. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run.
+Each bench run is one ngspice thread. The table gives, for each bench in that run, its runs, their wall times added up, which bounds their CPU time from above since each run is one thread, and its slowest run. They are taken from the times at which each run's folder was written. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run.
 
-BENCH_TIMES
+| Bench | Rows | Runs | Wall time added up (min) | Slowest run (min) |
+|---|---|---|---|---|
+| macro | macro_typical, macro | 5 | 254.1 | 55.5 (ss) |
+| retention | retention_snm | 150 | 81.8 | 0.7 (fs sample 15) |
+| wake | wake_up, wake_first_read, wake_entry_read, wake_ignored_write | 5 | 58.7 | 13.3 (ss) |
+| setup | setup_function, setup_ready and their hot rows | 6 | 47.5 | 8.9 (ss) |
+| sleep | sleep_current and its stretch and printed rows | 6 | 36.3 | 6.5 (sf) |
+| power | supply_power | 1 | 27.9 | 27.9 (tt) |
+| wake_unpowered | wake_up_unpowered, wake_first_read_unpowered | 5 | 26.2 | 6.1 (ss) |
+| address | macro_addressing | 1 | 24.2 | 24.2 (tt) |
+| write | write_time | 150 | 20.8 | 0.2 (ss sample 24) |
+| read | read_access | 10 | 19.4 | 2.9 (tt, -40) |
+| model | model_read_agreement | 1 | 7.5 | 7.5 (tt) |
+| flow | flow_slack_slow, flow_slack_fast, flow_violations | 1 | 1.0 | 1.0 (tt) |
+| sequencer | sequencer_bench, sequencer_reset | 1 | under 0.1 | under 0.1 |
+
+The macro bench's time-out is now 115 minutes, the power bench's 60 and the address bench's 50, each at least twice its slowest run here. The macro runs took 55 minutes, against 40 in the run of commit aa65512, because for their first 35 minutes the machine also carried up to five threads of runs outside CI.
 
 ## Documents
 
