@@ -32,7 +32,7 @@ The array and the sequencer run from VDD. The clock block, latches, decoders, dr
 
 ## Results
 
-The figures come from RUN_CI (`.ci/run`, which calls `make test`). "Extracted" means that the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads and the sequencer as its routed netlist. "Model" is the timed SystemVerilog model and the block simulations that give its figures. The datasheet (`doc/datasheet.md`) gives every figure by corner.
+The figures come from the clean-clone sign-off run of 2026-12-26 at commit c17d53a (`.ci/run`, which calls `make test`). "Extracted" means that the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads and the sequencer as its routed netlist. "Model" is the timed SystemVerilog model and the block simulations that give its figures. The datasheet (`doc/datasheet.md`) gives every figure by corner.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The figures come from RUN_CI (`.ci/run`, which calls `make test`). "Extracted" m
 | wake_up_unpowered, wake_first_read_unpowered (own rows, from VDDP at 0 V) | at most 25 ns, 16 bits | 20.41 ns (ss), 16 bits | every corner | extracted | met at every corner |
 | setup_function, setup_ready (own rows) | 96 bits, 2 samples | 96 and 2 | every corner | extracted | met |
 | setup_function_hot, setup_ready_hot (own rows) | 96 bits, 2 samples | 96 and 2 | ss, 1.08 V, 125 C | extracted | met |
-| Planted faults (two circuit, one layout, one logic) | each fails its check | FAULTS_FIG | | | FAULTS_STATUS |
+| Planted faults (two circuit, one layout, one logic) | each fails its check | 3 of 4 in that run, 4 of 4 after the fix to the flow | | | see below |
 
 The sleep current at ff, 1.32 V, 125 C came down from 2.73 uA to 1.52 uA through cuts in the sequencer, the cell pull-ups, the header and the footer, and misses the stretch figure of 1.5 uA by 0.02 uA. A fourth attempt reached 1.48 uA with a narrower header, which let a write that must be ignored through at fs, and was taken back. The seven kit flip-flops of the sequencer now draw 0.6 uA of it, and the header's width is held up by its droop target and by the wake. The split by device group, the attempts and this analysis are in the datasheet's power section (`doc/datasheet.md`) and in `doc/failures/sleep_stretch_attempts.md`.
 
@@ -89,13 +89,13 @@ The build uses the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE
 
 The project needs the `signoff` command, which judges every figure against the specification's limits at each corner and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. `signoff/blerf8.toml` (the whole macro, kind models) includes the locked limits in `signoff/blerf8.limits.toml`, and `signoff/blerf8_column.toml` (the drawn slice, kind analog) includes `signoff/blerf8_column.limits.toml`.
 
-In RUN_CI both configurations gave SIGNOFF_VERDICTS. The one item left in `signoff/pending` is the project's own key `layout_rules`, which the sign-off does not judge: the own script for the kit rules LU.b and wide-line spacing on the drawn slice is not written, because the project writes no check that the sign-off makes, and the sign-off's DRC check runs the kit's deck, which holds these rules. The stretch rows read_access_stretch (met) and sleep_current_stretch (missed at ff by 0.02 uA) are printed and gate nothing, so neither stands in the pending list.
+In the clean-clone sign-off run of 2026-12-26 at commit c17d53a the configurations gave `SIGNOFF PASS` for the column, and `SIGNOFF FAIL` for the macro: its spec check passed 24 of 24 rows, and its faults check failed on the sequencer's fault, whose patched copy no longer routed. The flow's die is now fixed at the same size, which routes that copy and leaves the macro's routed netlist unchanged (see `doc/failures/flow_die_fault.md`). The one item left in `signoff/pending` is the project's own key `layout_rules`, which the sign-off does not judge: the own script for the kit rules LU.b and wide-line spacing on the drawn slice is not written, because the project writes no check that the sign-off makes, and the sign-off's DRC check runs the kit's deck, which holds these rules. The stretch rows read_access_stretch (met) and sleep_current_stretch (missed at ff by 0.02 uA) are printed and gate nothing, so neither stands in the pending list.
 
 ## Run times
 
-In RUN_CI, on this project's 8-core machine, `signoff/blerf8_column.toml` took COLUMN_WALL min of wall time and COLUMN_CPU min of CPU time and `signoff/blerf8.toml` took MACRO_WALL min of wall time and MACRO_CPU min of CPU time, from the times that `make signoff` logs. The whole `.ci/run`, with the build and the unit tests, took CI_WALL min. For its first 35 minutes the machine also ran a few runs of its own outside CI (the sleep split, two wake runs and `make model-corners`, at most five ngspice threads), so these times are a little long.
+In the clean-clone sign-off run of 2026-12-26 at commit c17d53a, on this project's 8-core machine, `signoff/blerf8_column.toml` took 1.8 min of wall time and 3.9 min of CPU time and `signoff/blerf8.toml` took 92.7 min of wall time and 593.7 min of CPU time, from the times that `make signoff` logs. The whole `.ci/run`, with the build and the unit tests, took 96 min and stopped at the failed faults check described above. For its first 35 minutes the machine also ran a few runs of its own outside CI (the sleep split, two wake runs and `make model-corners`, at most five ngspice threads), so these times are a little long.
 
-That is over the aim of 30 minutes for CI, within CI's 120. The five runs of the macro bench, each 40 to 55 minutes, and the address and power runs at typical set its length. The runs that the sleep work added are short: the unpowered wake bench at five corners, the setup bench at ss, 125 C and the sleep bench at ff, -40 C. The header's fault now moves the sleep row, which reruns the sleep bench at each corner.
+That is over the aim of 30 minutes for CI, within CI's 120, and the CPU time grew from 402 minutes in the run of commit aa65512. About 45 CPU-minutes are the runs that the sleep work added, and most of the rest is the macro bench, whose five runs took 254 minutes against about 200 before, partly because of the extra load. The five runs of the macro bench, each 40 to 55 minutes, and the address and power runs at typical set its length. The runs that the sleep work added are short: the unpowered wake bench at five corners, the setup bench at ss, 125 C and the sleep bench at ff, -40 C. The header's fault now moves the sleep row, which reruns the sleep bench at each corner.
 
 Each bench run is one ngspice thread. The table gives, for each bench in that run, its runs, their wall times added up, which bounds their CPU time from above since each run is one thread, and its slowest run. They are taken from the times at which each run's folder was written. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run.
 

@@ -54,7 +54,7 @@ The flow settings are in `flow/config.mk`, with five hooks beside it. The values
 |---|---|---|
 | `SYNTH_HDL_FRONTEND` | `slang` | The flow reads the SystemVerilog directly |
 | `CORNERS`, `SLOW_LIB_FILES`, `FAST_LIB_FILES` | slow and fast, from the kit's `libs.ref` | The flow repairs only the corners it is given, and the kit's Liberty is newer than the platform's copy |
-| `CORE_UTILIZATION` | 15 | The platform's power grid places its first TopMetal1 strap 13.6 um in and needs a core about 55 um wide, so a denser core stops the flow (PDN-0185) |
+| `DIE_AREA`, `CORE_AREA` | 96.235 um square, core 17.5 um in | The platform's power grid places its first TopMetal1 strap 13.6 um in and needs a core about 55 um wide, so a denser core stops the flow (PDN-0185). This is the die that a utilization of 15% gave, fixed so that the planted sequencer fault, one gate smaller, still routes (`doc/failures/flow_die_fault.md`) |
 | `PRE_FLOORPLAN_TCL` | `keep_clamps.tcl` | Splits the clamp net into two halves of eight (the Liberty's fanout limit) behind an sg13g2_buf_1 each, connects their supplies, and marks the clamp gates, the two buffers and the RDL and RD nets dont-touch |
 | `MAKE_TRACKS` | `make_tracks.tcl` | Tracks at 0.48 um across and 0.42 um up on Metal1 to Metal5, on the cells' grid |
 | `FASTROUTE_TCL` | `fastroute.tcl` | Takes 30% off each layer's capacity |

@@ -104,7 +104,7 @@ Rising data sets the input setup and falling data the input hold at every corner
 | sf | 0.000169 | 0.000196 | 0.00126 | 0.00163 | 565.1 | 0.00158 |
 | fs | 0.11 | 0.0648 | 0.136 | 0.31 | 381.8 | 0.307 |
 
-The last column is the whole macro's sleep current from the sleep bench in RUN_CI. The composed figure is within 5% of it at every corner, and 0.2% above it at ff, where the specification's limit applies. VSSA agrees with the whole-macro bench within 1 mV.
+The last column is the whole macro's sleep current from the sleep bench in the clean-clone sign-off run of 2026-12-26 at commit c17d53a. The composed figure is within 5% of it at every corner, and 0.2% above it at ff, where the specification's limit applies. VSSA agrees with the whole-macro bench within 1 mV.
 
 Run times of the decks on the synthesised sequencer, before the flow's netlist replaced it, wall clock on a shared machine with other jobs running:
 
