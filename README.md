@@ -54,7 +54,7 @@ The figures come from the clean-clone sign-off run of 2026-12-26 at commit c17d5
 | wake_up_unpowered, wake_first_read_unpowered (own rows, from VDDP at 0 V) | at most 25 ns, 16 bits | 20.41 ns (ss), 16 bits | every corner | extracted | met at every corner |
 | setup_function, setup_ready (own rows) | 96 bits, 2 samples | 96 and 2 | every corner | extracted | met |
 | setup_function_hot, setup_ready_hot (own rows) | 96 bits, 2 samples | 96 and 2 | ss, 1.08 V, 125 C | extracted | met |
-| Planted faults (two circuit, one layout, one logic) | each fails its check | 3 of 4 in that run, 4 of 4 after the fix to the flow | | | see below |
+| Planted faults (two circuit, one layout, one logic) | each fails its check | 3 of 4 in that run; after the fix to the flow, each of the three macro faults moved its figure past its limit in a faults run stopped before its verdict | | | see the sign-off section and the datasheet |
 
 The sleep current at ff, 1.32 V, 125 C came down from 2.73 uA to 1.52 uA through cuts in the sequencer, the cell pull-ups, the header and the footer, and misses the stretch figure of 1.5 uA by 0.02 uA. A fourth attempt reached 1.48 uA with a narrower header, which let a write that must be ignored through at fs, and was taken back. The seven kit flip-flops of the sequencer now draw 0.6 uA of it, and the header's width is held up by its droop target and by the wake. The split by device group, the attempts and this analysis are in the datasheet's power section (`doc/datasheet.md`) and in `doc/failures/sleep_stretch_attempts.md`.
 

@@ -236,7 +236,7 @@ The sign-off applies each of these patches to a copy of the project and requires
 | The layout leaves out the VSS via of the read stacks | `tests/faults/layout_read_source_via.patch` | LVS of the column slice |
 | The sequencer sets the RD clamp from the last PD sample alone | `tests/faults/sequencer_clamp_p1.patch` | sequencer_bench (Icarus) |
 
-In the clean-clone sign-off run of 2026-12-26 at commit c17d53a the read latch, header and layout faults failed their checks, the header's raising the sleep current at ff to 3.44 uA. The sequencer's fault did not count: its patched RTL has one gate fewer, the flow's die, sized then by a utilization of 15%, came out 0.4 um too narrow for the power grid's TopMetal2 straps, and the flow stopped. The die is now fixed at the size that the macro's netlist gave (`flow/config.mk`), so the macro's routed netlist is the same to the cell and its slacks are unchanged, while the patched copy routes and fails 12 of 1793 checks of the sequencer bench. FAULTS_RERUN
+In the clean-clone sign-off run of 2026-12-26 at commit c17d53a the read latch, header and layout faults failed their checks, the header's raising the sleep current at ff to 3.44 uA. The sequencer's fault did not count: its patched RTL has one gate fewer, the flow's die, sized then by a utilization of 15%, came out 0.4 um too narrow for the power grid's TopMetal2 straps, and the flow stopped. The die is now fixed at the size that the macro's netlist gave (`flow/config.mk`), so the macro's routed netlist is the same to the cell and its slacks are unchanged, while the patched copy routes and fails 12 of 1793 checks of the sequencer bench. After the fix, a run of the faults check alone on a fresh clone of commit 13da6e5 gave the faults' own figures before it was stopped, since it also reruns every clean row: the sequencer bench failed 12 checks under its fault, the header's fault gave 3.44 uA at ff and the read latch's 99 ns. Its verdict, and that of the whole sign-off after the fix, are not recorded here.
 
 ## Layout
 
