@@ -3,7 +3,7 @@
 .subckt blerf8_footer BIASON VDD VSSA VSS
 
 * Source bias diodes
-XMD VSSA VSSA MID VSS sg13_lv_nmos w=0.3u l=0.13u $ two diodes in series set VSSA near 0.55 V, which cuts the off pull-downs' leakage threefold at ff
+XMD VSSA VSSA MID VSS sg13_lv_nmos w=0.3u l=0.13u $ two diodes in series set VSSA to 0.38 to 0.57 V over the corners, which cuts the off pull-downs' leakage threefold at ff
 XMD2 MID MID VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ same size as the upper diode
 
 * Bypass and its driver
