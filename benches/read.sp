@@ -157,6 +157,8 @@ Xrdb_load rdb_load rdb bench 0 sg13g2_inv_1
 
 .control
 run
+* Report the solver's CPU time for the run-time table
+rusage time
 let sentinel = -1
 
 * Keep the waveforms for the datasheet's plot

@@ -86,6 +86,8 @@ Xload rdo_load rdo bench 0 sg13g2_inv_1
 
 .control
 run
+* Report the solver's CPU time for the run-time table
+rusage time
 let sentinel = -1
 
 * Fail on a run that stopped early

@@ -219,8 +219,9 @@ def harness(title, program, ramp, lead=None, flat=False, pd_lead=None):
 
 
 def early_stop_lines(end):
-    """Fail the run when the transient stopped before END ns, whatever the solver printed."""
+    """Report the solver's CPU time, then fail the run when the transient stopped before END ns."""
     return [
+        "rusage time",
         f"let reached = {MISSING}",
         f"meas tran reached find v(vbench) at={end - 0.5:.1f}n",
         f"if reached = {MISSING}",

@@ -88,6 +88,8 @@ def main():
         "* Let VSSA float up with CLK stopped",
         "* The step is bounded, since ngspice's smallest step is 1e-11 of the largest.",
         f"tran 1n {sweep_stop:.1f}n 0 {MAX_STEP_US}u uic",
+        "* Report the solver's CPU time for the run-time table",
+        "rusage time",
         "let top = sentinel",
         "let vssa_tenth = sentinel",
         "let vssa_end = sentinel",
