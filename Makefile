@@ -71,16 +71,16 @@ flow:
 	scripts/flow_sequencer.sh $(FLOW_RUN)
 
 # Test the timed model against round parameters, where every expected time is exact
-# The second set puts the holds below zero and the clamp after RD_MIN.
+# The second set puts the corner's windows on the published ones and the clamp after RD_MIN.
 MODEL_RUNS := build/model
 MODEL_SEED ?= 1
 MODEL_CYCLES ?= 200000
 MODEL_COMPILE = iverilog -g2012 -Wall -Imodel
 model_round = -DBLERF8_RD_MIN_NS=1.0 -DBLERF8_RD_MAX_NS=3.0 -DBLERF8_READY_NS=0.5 -DBLERF8_CLAMP_NS=$(1) \
-  -DBLERF8_SETUP_NS=0.4 -DBLERF8_HOLD_NS=$(2) -DBLERF8_PD_SETUP_NS=0.6 -DBLERF8_PD_HOLD_NS=$(3) \
+  -DBLERF8_SETUP_NS=$(2) -DBLERF8_HOLD_NS=$(3) -DBLERF8_PD_SETUP_NS=$(4) -DBLERF8_PD_HOLD_NS=$(5) \
   -DBLERF8_SLEEP_UA=1.5 -DBLERF8_CORNER='"tt"'
-MODEL_ROUND = $(call model_round,0.7,0.1,0.2)
-MODEL_ROUND_LATE = $(call model_round,1.5,-0.1,-0.1) -DMODEL_TB_LATE_SET
+MODEL_ROUND = $(call model_round,0.7,0.3,-0.1,0.2,-0.1)
+MODEL_ROUND_LATE = $(call model_round,1.5,0.4,0.0,0.45,0.0) -DMODEL_TB_LATE_SET
 
 # Run a simulation, keep its output with the exit status last, and check for the lines given
 model_run = { vvp -n $(1); echo "exit = $$?"; } 2>&1 | tee $(2); \
@@ -94,9 +94,15 @@ model-test:
 	@echo "model-test: testbench, round set"
 	@$(MODEL_COMPILE) $(MODEL_ROUND) -o $(MODEL_RUNS)/tb.vvp tests/model_tb.sv model/blerf8.sv
 	@$(call model_run,$(MODEL_RUNS)/tb.vvp,$(MODEL_RUNS)/tb.log,'model_failures = 0')
-	@echo "model-test: testbench, round set with holds below zero and a late clamp"
+	@echo "model-test: testbench, round set with the corner windows on the published ones and a late clamp"
 	@$(MODEL_COMPILE) $(MODEL_ROUND_LATE) -o $(MODEL_RUNS)/tb_late.vvp tests/model_tb.sv model/blerf8.sv
 	@$(call model_run,$(MODEL_RUNS)/tb_late.vvp,$(MODEL_RUNS)/tb_late.log,'model_failures = 0')
+	@echo "model-test: power-up reset, round set"
+	@$(MODEL_COMPILE) $(MODEL_ROUND) -o $(MODEL_RUNS)/tb_reset.vvp tests/model_tb_reset.sv model/blerf8.sv
+	@$(call model_run,$(MODEL_RUNS)/tb_reset.vvp,$(MODEL_RUNS)/tb_reset.log,'model_failures = 0' \
+	  'model_tb_reset.never: warning: power-up reset not met at the CLK rise at 10.000 ns (PD low). READY and RD stay unknown until PD is sampled high at 3 rising edges in a row.' \
+	  'model_tb_reset.short: warning: power-up reset not met at the CLK rise at 30.000 ns (PD low). READY and RD stay unknown until PD is sampled high at 3 rising edges in a row.' \
+	  'model_tb_reset.early: warning: power-up reset not met at the CLK rise at 10.000 ns (an access). READY and RD stay unknown until PD is sampled high at 3 rising edges in a row.')
 	@echo "model-test: read measure on the model, round set"
 	@$(MODEL_COMPILE) $(MODEL_ROUND) -o $(MODEL_RUNS)/read.vvp benches/model_read.sv model/blerf8.sv
 	@$(call model_run,$(MODEL_RUNS)/read.vvp,$(MODEL_RUNS)/read.log,'model_access_ns = 3.000' 'model_shortest_ns = 1.000')
@@ -125,6 +131,17 @@ model-test:
 	@if $(MODEL_COMPILE) $(subst RD_MIN_NS=1.0,RD_MIN_NS=4.0,$(MODEL_ROUND)) -o $(MODEL_RUNS)/swapped.vvp model/blerf8.sv \
 	  >$(MODEL_RUNS)/swapped.log 2>&1 || ! grep -q 'at most RD_MAX_NS' $(MODEL_RUNS)/swapped.log; then \
 	  echo "model-test: FAIL, RD_MIN_NS above RD_MAX_NS compiled"; exit 1; fi
+	@echo "model-test: a corner window outside the published setup and hold must stop the compile"
+	@for window in '0.41 -0.1 0.2 -0.1' '0.3 0.01 0.2 -0.1' '0.3 -0.1 0.46 -0.1' '0.3 -0.1 0.2 0.01'; do \
+	  set -- $$window; \
+	  if $(MODEL_COMPILE) $(call model_round,0.7,$$1,$$2,$$3,$$4) \
+	    -o $(MODEL_RUNS)/outside.vvp model/blerf8.sv >$(MODEL_RUNS)/outside.log 2>&1 \
+	    || ! grep -q 'outside the published' $(MODEL_RUNS)/outside.log; then \
+	    echo "model-test: FAIL, the windows $$window compiled"; exit 1; fi; \
+	done
+	@$(MODEL_COMPILE) $(call model_round,0.7,0.4,0.0,0.45,0.0) -o $(MODEL_RUNS)/published.vvp model/blerf8.sv
+	@echo "model-test: model bench figures, guard and enclosure"
+	@$(PYTHON) -m pytest -q tests/test_model_bench.py
 	@echo "model-test: pass"
 
 # Run the long random record, not part of CI

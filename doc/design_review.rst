@@ -198,6 +198,31 @@ The landed project was read, and single-corner runs, an extraction of two abutte
      - minor
      - Every pin's capacitance is measured in transistors on the awake macro, each input rising and falling with CLK high and low, and the datasheet's pin table gives the worst of three corners. CLK measures 44.7 fF at ff, more than the case's estimate, since it now drives the sequencer's flip-flops without a clock tree.
      - ``make pin-capacitance``, outside CI, with tests of its measure on known capacitors in ``tests/``. Run once and recorded in the datasheet.
+   * - DM5
+     - After READY rose and before the first read, the model gave RD = 0 while the datasheet called RD undefined and the read latches showed their old contents, so a controller that used RD before its first read passed in simulation, and so did the planted clamp fault.
+     - serious
+     - No change to the circuit. The model drives X on RD from the clamp's release, at the lesser of READY_NS and CLAMP_NS after the edge that raises READY, until the first accepted read delivers, also through a sleep without a read. The datasheet's pin table and access rules and ``doc/model.md`` say the same.
+     - The case "RD unknown from the wake to the first read" in ``tests/model_tb.sv`` with both round sets, and the reference of ``tests/model_tb_random.sv``, in ``make model-test``. Covered.
+   * - DM6
+     - With PD never high, or high for two edges only, the model raised a clean READY and served a write and a read, while the datasheet makes READY valid only after PD has been high for 3 edges.
+     - serious
+     - Until PD has been sampled high at 3 rising edges in a row from time 0, READY and RD are X and every access is refused pessimistically, a write with WE high or unknown making its word X, or every word with WA unknown. The first edge with PD low or an access before then prints one warning per instance.
+     - ``tests/model_tb_reset.sv`` (PD never high, PD high for two edges, a read before the reset), whose warning lines the target checks word for word, and the case "power-up with PD high" in ``tests/model_tb.sv``, in ``make model-test``. Covered.
+   * - DM7
+     - A CLK pulse of 0 to X to 0 counted as a rising edge, WD at Z was stored and returned as Z on RD, the sleep current read 0 with the bias state unknown, and an input change between the corner's bisected setup and the published 0.4 ns gave a clean result and no message.
+     - serious
+     - A CLK change that may be a rising edge makes RD and READY X, the word being written X (every word with WA unknown) and each sequencer flip-flop X where a real edge would change it, with a warning. Z on any input is taken as X. A flag ``sleep_current_known`` goes to 0, with a warning, while bias_on is unknown. The checks use the published windows (0.4 ns, PD 0.45 ns, hold 0 ns) and keep the bisected figures as information, and the elaboration stops on a corner whose bisected setup or hold lies outside them.
+     - The cases "unknown CLK edges", "Z on the inputs taken as X", "sleep current unknown while the bias state is unknown" and the four window cases in ``tests/model_tb.sv``, and compiles with each bisected figure 0.01 ns outside the published one, in ``make model-test``. Covered.
+   * - DM8
+     - The model's RD window was narrower than the transistors' at every corner, X up to 13 ps after the read bench's output hold and clean up to 28 ps before its access (ss: 0.93 to 1.84 ns against 0.92 to 1.87 ns).
+     - minor
+     - ``scripts/model_bench.py`` widens the composed window by a guard of 5% at both ends, prints ``model_hold_margin_ns`` and ``model_access_margin_ns`` against the read bench and fails if either is below 0. ``scripts/make_model_corners.py`` prints both margins of every corner and writes the corner file only if all are at least 0. ``model.read_error_pct`` compares the guarded access, within the specification's 15%.
+     - ``tests/test_model_bench.py`` (guard and margins with known answers, both orders, a missing figure, and the model compiled with guarded and unguarded figures), in ``make model-test``, and the sign-off's model bench at tt. The corner file waits for a run of ``make model-corners``.
+   * - DM9
+     - The datasheet's pin table said RD is 0 until READY rises, while its model section said X after a refused access.
+     - minor
+     - One rule in the datasheet's pin table and access rules and in ``doc/model.md``: RD carries no data after a refused access until the next accepted read. The macro shows 0 while READY is low, and the model drives X from the refused edge (at the lesser of RD_MIN_NS and CLAMP_NS on the clamp edge) until that read delivers, also through a later clamp.
+     - The cases "RD unknown after a refused read until the next accepted read" and "write while READY is low" in ``tests/model_tb.sv``, and the read before the reset in ``tests/model_tb_reset.sv``, in ``make model-test``. Covered.
    * - IR4
      - A stretch row gates nothing, so once the sleep current met 1.5 uA a later change could raise it unseen, and a drawn header would no longer be moved by a fault that patches only its schematic.
      - minor

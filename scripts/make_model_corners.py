@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from model_bench import FIGURES_FILE, MARGINS, BenchError, figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/blerf8.toml"
 LIMITS = ROOT / "signoff" / "blerf8.limits.toml"
@@ -26,6 +28,15 @@ def parameters(text):
         found[match.group(1)] = match.group(2)
     if "BLERF8_RD_MAX_NS" not in found or "BLERF8_CORNER" not in found:
         raise ValueError("parameter file without its access time or corner")
+    return found
+
+
+def margins(text):
+    """The enclosure margins of one corner's model bench; both must be at least 0."""
+    found = figures(text, MARGINS)
+    short = [f"{name} = {found[name]:.4g}" for name in MARGINS if found[name] < 0]
+    if short:
+        raise BenchError("the model's RD window does not enclose the read bench's: " + ", ".join(short))
     return found
 
 
@@ -56,12 +67,21 @@ def main():
     with open(log, "w") as handle:
         result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", ",".join(names), "-j", "2",
                                  "--out", str(RUNS / "sim")], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+
+    # Print the enclosure of every corner before judging any
     corners = {}
+    failed = [] if result.returncode == 0 else ["the model bench"]
     for name in names:
-        source = RUNS / "sim" / "spec" / "model" / name / "blerf8_params.svh"
-        if result.returncode != 0 or not source.is_file():
-            sys.exit(f"make_model_corners: the model bench failed at {name}, see {log}")
-        corners[name] = parameters(source.read_text())
+        folder = RUNS / "sim" / "spec" / "model" / name
+        try:
+            found = margins((folder / FIGURES_FILE).read_text())
+            print(f"make_model_corners: {name}: " + ", ".join(f"{key} = {found[key]:.4g}" for key in MARGINS))
+            corners[name] = parameters((folder / "blerf8_params.svh").read_text())
+        except (OSError, BenchError, ValueError) as problem:
+            print(f"make_model_corners: {name}: {problem}")
+            failed.append(name)
+    if failed:
+        sys.exit(f"make_model_corners: failed at {', '.join(failed)}, see {log}; {OUT.name} left as it was")
     OUT.write_text(render(corners))
     print(f"make_model_corners: wrote {OUT.relative_to(ROOT)}")
 

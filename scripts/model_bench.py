@@ -28,6 +28,12 @@ BLOCKS = [
     ("benches/model/sleep.sp", ["sleep_ua"]),
 ]
 
+# Widen the composed read window at both ends by this fraction. The composed access came within
+# 1.8% of the read bench at every corner and the shortest change within 13 ps, about 3% at ff.
+COMPOSITION_GUARD = 0.05
+MARGINS = ("model_hold_margin_ns", "model_access_margin_ns")
+FIGURES_FILE = "model_figures.txt"
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
@@ -86,6 +92,23 @@ def compose(stage):
         if not value > 0:
             raise BenchError(f"composed {name} delay {value} ns is not positive")
     return {"rd_min_ns": depart, "rd_max_ns": max(rise, fall), "rd_rise_ns": rise, "rd_fall_ns": fall}
+
+
+def guarded(timing, guard=COMPOSITION_GUARD):
+    """The composed read window with its shortest change earlier and its access later by the guard."""
+    if not 0 <= guard < 1:
+        raise BenchError(f"composition guard {guard} lies outside 0 to 1")
+    return dict(timing, rd_min_ns=timing["rd_min_ns"] * (1 - guard), rd_max_ns=timing["rd_max_ns"] * (1 + guard))
+
+
+def enclosure(model, whole):
+    """Margins of the model's RD window around the read bench's, in ns, both at least 0 when it encloses."""
+    for figures_of, names in ((model, ("model_shortest_ns", "model_access_ns")), (whole, ("hold_ns", "access_ns"))):
+        missing = [name for name in names if name not in figures_of]
+        if missing:
+            raise BenchError("enclosure needs " + ", ".join(missing))
+    return {"model_hold_margin_ns": whole["hold_ns"] - model["model_shortest_ns"],
+            "model_access_margin_ns": model["model_access_ns"] - whole["access_ns"]}
 
 
 def error_pct(model, transistor):
@@ -203,7 +226,7 @@ def main():
         block = {}
         for deck, names in BLOCKS:
             block.update(simulate(run, deck, names))
-        params = compose(stage)
+        params = guarded(compose(stage))
         params.update(block)
         params["corner"] = corner
         write_parameters(run / "blerf8_params.svh", params)
@@ -212,18 +235,31 @@ def main():
         whole = simulate(run, *WHOLE)
         model = run_model(run, params)
         error = error_pct(model["model_access_ns"], whole["access_ns"])
+        margins = enclosure(model, whole)
     except BenchError as problem:
         print(f"Error: {problem}")
         sys.exit(1)
 
-    for name in ("rd_min_ns", "rd_max_ns", "rd_rise_ns", "rd_fall_ns", "ready_ns", "clamp_ns",
-                 "setup_ns", "hold_ns", "pd_setup_ns", "pd_hold_ns", "sleep_ua"):
-        print(f"{name} = {params[name]:.4g}")
-    print(f"model_access_ns = {model['model_access_ns']:.4g}")
-    print(f"model_shortest_ns = {model['model_shortest_ns']:.4g}")
-    print(f"transistor_access_ns = {whole['access_ns']:.4g}")
-    print(f"transistor_shortest_ns = {whole['hold_ns']:.4g}")
-    print(f"read_error_pct = {error:.3g}")
+    # Print the figures and keep them in the run folder for the corner file
+    lines = [f"{name} = {params[name]:.4g}" for name in (
+        "rd_min_ns", "rd_max_ns", "rd_rise_ns", "rd_fall_ns", "ready_ns", "clamp_ns",
+        "setup_ns", "hold_ns", "pd_setup_ns", "pd_hold_ns", "sleep_ua")]
+    lines += [f"composition_guard_pct = {COMPOSITION_GUARD * 100:.3g}",
+              f"model_access_ns = {model['model_access_ns']:.4g}",
+              f"model_shortest_ns = {model['model_shortest_ns']:.4g}",
+              f"transistor_access_ns = {whole['access_ns']:.4g}",
+              f"transistor_shortest_ns = {whole['hold_ns']:.4g}"]
+    lines += [f"{name} = {margins[name]:.4g}" for name in MARGINS]
+    lines.append(f"read_error_pct = {error:.3g}")
+    print("\n".join(lines))
+    (run / FIGURES_FILE).write_text("\n".join(lines) + "\n")
+
+    # Fail when the model's RD window is narrower than the transistors' at either end
+    short = [name for name in MARGINS if margins[name] < 0]
+    if short:
+        print(f"Error: the model's RD window does not enclose the read bench's at {corner}: "
+              + ", ".join(f"{name} = {margins[name]:.4g}" for name in short))
+        sys.exit(1)
 
 
 if __name__ == "__main__":

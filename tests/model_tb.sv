@@ -8,28 +8,32 @@ module model_tb;
     localparam real LAUNCH = 1.0;
     localparam real MARGIN = 0.05;
 
-    // Round parameter sets, the second with holds below zero and a clamp slower than RD_MIN
+    // Round parameter sets, the second with the corner's windows at the published ones and a clamp slower than RD_MIN
 `ifdef MODEL_TB_LATE_SET
     localparam real CLAMP = 1.5;
-    localparam real HOLD = -0.1;
-    localparam real PD_HOLD = -0.1;
-    localparam real HOLD_INSIDE = -0.15;
-    localparam real HOLD_OUTSIDE = -0.05;
-    localparam real PD_HOLD_INSIDE = -0.15;
-    localparam real PD_HOLD_OUTSIDE = -0.05;
+    localparam real SETUP = 0.4;
+    localparam real HOLD = 0.0;
+    localparam real PD_SETUP = 0.45;
+    localparam real PD_HOLD = 0.0;
 `else
     localparam real CLAMP = 0.7;
-    localparam real HOLD = 0.1;
-    localparam real PD_HOLD = 0.2;
-    localparam real HOLD_INSIDE = 0.05;
-    localparam real HOLD_OUTSIDE = 0.2;
-    localparam real PD_HOLD_INSIDE = 0.1;
-    localparam real PD_HOLD_OUTSIDE = 0.3;
+    localparam real SETUP = 0.3;
+    localparam real HOLD = -0.1;
+    localparam real PD_SETUP = 0.2;
+    localparam real PD_HOLD = -0.1;
 `endif
-    localparam real SETUP_INSIDE = -0.3;
-    localparam real SETUP_OUTSIDE = -0.5;
-    localparam real PD_SETUP_INSIDE = -0.5;
-    localparam real PD_SETUP_OUTSIDE = -0.7;
+
+    // Input changes around the published windows, 0.4 ns and for PD 0.45 ns before the edge to the edge
+    localparam real SETUP_INSIDE = -0.35;
+    localparam real SETUP_BOUND = -0.4;
+    localparam real CLOSE_INSIDE = -0.05;
+    localparam real AT_EDGE = 0.0;
+    localparam real PD_SETUP_INSIDE = -0.42;
+    localparam real PD_SETUP_BOUND = -0.45;
+
+    // First change of RD after a refused access on the clamp edge, and the release of the clamp
+    localparam real FIRST_X = (CLAMP < 1.0) ? CLAMP : 1.0;
+    localparam real RELEASE = (CLAMP < 0.5) ? CLAMP : 0.5;
 
     logic        clk = 1'b0;
     logic [3:0]  wa = 4'd0, ra = 4'd0;
@@ -38,8 +42,12 @@ module model_tb;
     wire  [15:0] rd;
     wire         ready;
 
+    // CLK pin, which a case may hold at X or Z for a moment
+    logic        clock_x = 1'b0, clock_z = 1'b0;
+    wire         clock_pin = clock_x ? 1'bx : clock_z ? 1'bz : clk;
+
     blerf8 dut (
-        .CLK(clk),
+        .CLK(clock_pin),
         .WA(wa),
         .WD(wd),
         .WE(we),
@@ -64,6 +72,7 @@ module model_tb;
     int model_failures = 0;
     int case_failures;
     int case_violations;
+    int case_warnings;
     string case_name;
     logic [15:0] expected_words [0:15];
 
@@ -95,13 +104,16 @@ module model_tb;
         case_name = name;
         case_failures = 0;
         case_violations = dut.violation_count;
+        case_warnings = dut.warning_count;
         $display("model_tb: %s", name);
     endtask
 
-    task automatic end_case(int violations);
+    task automatic end_case(int violations, int warnings);
         if (dut.violation_count - case_violations != violations)
             fail($sformatf("%0d timing violations reported, expected %0d",
                            dut.violation_count - case_violations, violations));
+        if (dut.warning_count - case_warnings != warnings)
+            fail($sformatf("%0d warnings printed, expected %0d", dut.warning_count - case_warnings, warnings));
         $display("model_tb: %s: %s", case_name, (case_failures == 0) ? "pass" : "FAIL");
     endtask
 
@@ -118,11 +130,12 @@ module model_tb;
             fail($sformatf("READY = %b at %.3f ns, expected %b", ready, when, expected));
     endtask
 
-    task automatic expect_current(realtime when, real expected);
+    task automatic expect_current(realtime when, real expected, bit known);
         at(when);
-        if (dut.sleep_current_ua > expected + 1.0e-9 || dut.sleep_current_ua < expected - 1.0e-9)
-            fail($sformatf("sleep_current_ua = %g at %.3f ns, expected %g",
-                           dut.sleep_current_ua, when, expected));
+        if (dut.sleep_current_ua > expected + 1.0e-9 || dut.sleep_current_ua < expected - 1.0e-9
+                || dut.sleep_current_known != known)
+            fail($sformatf("sleep_current_ua = %g, known %b at %.3f ns, expected %g, known %b",
+                           dut.sleep_current_ua, dut.sleep_current_known, when, expected, known));
     endtask
 
     // Launch an access for the next edge and return that edge
@@ -199,29 +212,32 @@ module model_tb;
     endtask
 
     initial begin
-        realtime rise, entry, exit, refused;
+        realtime rise, entry, exit, refused, reentry;
 
         for (int i = 0; i < 16; i++)
             expected_words[i] = 'x;
 
         // Check the parameter set the bench was written for
         if (dut.RD_MIN_NS != 1.0 || dut.RD_MAX_NS != 3.0 || dut.READY_NS != 0.5 || dut.CLAMP_NS != CLAMP
-                || dut.SETUP_NS != 0.4 || dut.HOLD_NS != HOLD || dut.PD_SETUP_NS != 0.6
+                || dut.SETUP_NS != SETUP || dut.HOLD_NS != HOLD || dut.PD_SETUP_NS != PD_SETUP
                 || dut.PD_HOLD_NS != PD_HOLD || dut.SLEEP_UA != 1.5)
             $fatal(1, "model_tb: the model was compiled with other values than the round set of this bench");
-        $display("model_tb: round set with CLAMP %.2f ns, HOLD %.2f ns and PD_HOLD %.2f ns", CLAMP, HOLD, PD_HOLD);
+        $display("model_tb: round set with CLAMP %.2f ns, corner windows %.2f/%.2f ns and PD %.2f/%.2f ns",
+                 CLAMP, SETUP, HOLD, PD_SETUP, PD_HOLD);
 
-        // Power up with PD high
+        // Power up with PD high, READY and RD unknown until PD has been sampled high 3 times
         begin_case("power-up with PD high");
         expect_ready(5.0, 1'bx);
         expect_rd(5.0, 'x);
-        expect_ready(10.4, 1'bx);
-        expect_ready(10.6, 1'b0);
-        expect_rd(2.0 * PERIOD + CLAMP - MARGIN, 'x);
-        expect_rd(2.0 * PERIOD + CLAMP + MARGIN, 16'h0000);
-        expect_current(25.0, 0.0);
-        expect_current(35.0, 1.5);
-        end_case(0);
+        expect_ready(10.6, 1'bx);
+        expect_rd(2.0 * PERIOD + CLAMP + MARGIN, 'x);
+        expect_current(25.0, 1.5, 1'b0);
+        expect_ready(3.0 * PERIOD + 0.5 - MARGIN, 1'bx);
+        expect_ready(3.0 * PERIOD + 0.5 + MARGIN, 1'b0);
+        expect_rd(3.0 * PERIOD + CLAMP - MARGIN, 'x);
+        expect_rd(3.0 * PERIOD + CLAMP + MARGIN, 16'h0000);
+        expect_current(35.0, 1.5, 1'b1);
+        end_case(0, 0);
 
         // Read while asleep after power-up
         begin_case("read before READY after power-up");
@@ -231,19 +247,19 @@ module model_tb;
         expect_rd(rise + 1.0 + MARGIN, 'x);
         expect_rd(rise + 3.0 + MARGIN, 'x);
         expect_rd(rise + 2.0 * PERIOD - LAUNCH, 'x);
-        end_case(0);
+        end_case(0, 0);
 
         // Wake from power-up
         begin_case("wake-up takes two edges");
         set_power_down(exit, 1'b0);
-        expect_current(exit + 0.4, 1.5);
-        expect_current(exit + 0.6, 0.0);
+        expect_current(exit + 0.4, 1.5, 1'b1);
+        expect_current(exit + 0.6, 0.0, 1'b1);
         expect_ready(exit + PERIOD + 0.5 - MARGIN, 1'b0);
         expect_ready(exit + PERIOD + 0.5 + MARGIN, 1'b1);
         expect_rd(exit + PERIOD + 1.0, 'x);
         for (int i = 0; i < 16; i++)
             write_word(i[3:0], pattern(i));
-        end_case(0);
+        end_case(0, 0);
 
         // Bounds of the X interval of a read
         begin_case("RD unknown from RD_MIN to RD_MAX");
@@ -256,7 +272,7 @@ module model_tb;
         expect_rd(rise + 3.0 + MARGIN, pattern(1));
         expect_rd(rise + PERIOD - MARGIN, pattern(1));
         expect_rd(rise + 2.0 * PERIOD - MARGIN, pattern(1));
-        end_case(0);
+        end_case(0, 0);
 
         // Writes and idle cycles leave RD alone
         begin_case("RD holds the last word read");
@@ -269,7 +285,7 @@ module model_tb;
         expect_rd(rise + PERIOD + 3.5, pattern(7));
         expect_rd(rise + 2.0 * PERIOD + 3.5, pattern(7));
         read_back(4'd7, 16'h7007);
-        end_case(0);
+        end_case(0, 0);
 
         // Same word written and read in one cycle
         begin_case("read and write of one word");
@@ -280,7 +296,7 @@ module model_tb;
         expect_rd(rise + 3.0 + MARGIN, 'x);
         expect_rd(rise + 2.0 * PERIOD - MARGIN, 'x);
         read_back(4'd5, 16'hbeef);
-        end_case(0);
+        end_case(0, 0);
 
         // Different words written and read in one cycle
         begin_case("read and write of different words");
@@ -289,7 +305,7 @@ module model_tb;
         expected_words[6] = 16'hcafe;
         expect_rd(rise + 3.0 + MARGIN, expected_words[7]);
         read_back(4'd6, 16'hcafe);
-        end_case(0);
+        end_case(0, 0);
 
         // Read and write on the entry edge, then the clamp
         begin_case("accesses on the entry edge");
@@ -307,10 +323,10 @@ module model_tb;
         set_power_down(exit, 1'b0);
         at(exit + PERIOD + LAUNCH);
         read_back(4'd9, 16'h9999);
-        end_case(0);
+        end_case(0, 0);
 
-        // Clamp holds RD at 0 through a sleep without accesses
-        begin_case("RD held at 0 while READY is low");
+        // The clamp holds RD at 0 through a sleep, and its release leaves RD without data
+        begin_case("RD unknown from the wake to the first read");
         read_back(4'd3, pattern(3));
         set_power_down(entry, 1'b1);
         for (int i = 1; i <= 6; i++) begin
@@ -319,10 +335,17 @@ module model_tb;
         end
         set_power_down(exit, 1'b0);
         expect_rd(exit + PERIOD / 2.0, 16'h0000);
-        expect_rd(exit + PERIOD + PERIOD / 2.0, 16'h0000);
+        expect_rd(exit + PERIOD + RELEASE - MARGIN, 16'h0000);
+        expect_rd(exit + PERIOD + RELEASE + MARGIN, 'x);
         expect_ready(exit + PERIOD + PERIOD / 2.0, 1'b1);
-        expect_rd(exit + 2.0 * PERIOD + PERIOD / 2.0, 16'h0000);
-        end_case(0);
+        expect_rd(exit + 2.0 * PERIOD - MARGIN, 'x);
+        write_word(4'd12, 16'hc0c0);
+        expect_rd($realtime + PERIOD / 2.0, 'x);
+        launch(rise, 1'b0, 4'd0, 16'h0000, 1'b1, 4'd3);
+        release_inputs(rise);
+        expect_rd(rise + 3.0 - MARGIN, 'x);
+        expect_rd(rise + 3.0 + MARGIN, pattern(3));
+        end_case(0, 0);
 
         // Write issued on the clamp edge, the first with READY low
         begin_case("write while READY is low");
@@ -332,7 +355,9 @@ module model_tb;
         launch(rise, 1'b1, 4'd3, 16'hdead, 1'b0, 4'd0);
         if (rise != entry + PERIOD)
             fail($sformatf("write launched for %.3f ns, expected %.3f ns", rise, entry + PERIOD));
-        expect_rd(rise + 1.0 - MARGIN, (CLAMP < 1.0 - MARGIN) ? 16'h0000 : pattern(3));
+        expect_rd(rise + FIRST_X - MARGIN, pattern(3));
+        if (FIRST_X + MARGIN < LAUNCH)
+            expect_rd(rise + FIRST_X + MARGIN, 'x);
         release_inputs(rise);
         expect_rd(rise + 1.0 + MARGIN, 'x);
         if (CLAMP > 1.0)
@@ -342,21 +367,51 @@ module model_tb;
         set_power_down(exit, 1'b0);
         expect_rd(exit + PERIOD + PERIOD / 2.0, 'x);
         read_back(4'd3, pattern(3));
-        end_case(0);
+        end_case(0, 0);
+
+        // Read refused on the clamp edge, then a wake and a sleep without a read
+        begin_case("RD unknown after a refused read until the next accepted read");
+        read_back(4'd3, pattern(3));
+        set_power_down(entry, 1'b1);
+        at(entry + LAUNCH);
+        launch(refused, 1'b0, 4'd0, 16'h0000, 1'b1, 4'd3);
+        expect_rd(refused + FIRST_X - MARGIN, pattern(3));
+        if (FIRST_X + MARGIN < LAUNCH)
+            expect_rd(refused + FIRST_X + MARGIN, 'x);
+        release_inputs(refused);
+        expect_rd(refused + 1.0 + MARGIN, 'x);
+        expect_ready(refused + PERIOD / 2.0, 1'b0);
+        expect_rd(refused + PERIOD + PERIOD / 2.0, 'x);
+        set_power_down(exit, 1'b0);
+        expect_ready(exit + PERIOD + 0.5 + MARGIN, 1'b1);
+        expect_rd(exit + PERIOD + LAUNCH, 'x);
+        set_power_down(reentry, 1'b1);
+        if (reentry != exit + 2.0 * PERIOD)
+            fail($sformatf("PD rose again for %.3f ns, expected %.3f ns", reentry, exit + 2.0 * PERIOD));
+        expect_rd(reentry + PERIOD + CLAMP - MARGIN, 'x);
+        expect_rd(reentry + PERIOD + CLAMP + MARGIN, 'x);
+        expect_rd(reentry + 2.0 * PERIOD + LAUNCH, 'x);
+        set_power_down(exit, 1'b0);
+        at(exit + PERIOD + LAUNCH);
+        launch(rise, 1'b0, 4'd0, 16'h0000, 1'b1, 4'd3);
+        release_inputs(rise);
+        expect_rd(rise + 3.0 - MARGIN, 'x);
+        expect_rd(rise + 3.0 + MARGIN, pattern(3));
+        end_case(0, 0);
 
         // Sleep current follows bias_on
         begin_case("sleep current");
-        expect_current($realtime + 0.5, 0.0);
+        expect_current($realtime + 0.5, 0.0, 1'b1);
         set_power_down(entry, 1'b1);
-        expect_current(entry + PERIOD / 2.0, 0.0);
-        expect_current(entry + PERIOD + PERIOD / 2.0, 0.0);
-        expect_current(entry + 2.0 * PERIOD + PERIOD / 2.0, 1.5);
-        expect_current(entry + 4.0 * PERIOD + PERIOD / 2.0, 1.5);
+        expect_current(entry + PERIOD / 2.0, 0.0, 1'b1);
+        expect_current(entry + PERIOD + PERIOD / 2.0, 0.0, 1'b1);
+        expect_current(entry + 2.0 * PERIOD + PERIOD / 2.0, 1.5, 1'b1);
+        expect_current(entry + 4.0 * PERIOD + PERIOD / 2.0, 1.5, 1'b1);
         set_power_down(exit, 1'b0);
-        expect_current(exit - PERIOD / 2.0, 1.5);
-        expect_current(exit + PERIOD / 2.0, 0.0);
-        expect_current(exit + 2.0 * PERIOD + PERIOD / 2.0, 0.0);
-        end_case(0);
+        expect_current(exit - PERIOD / 2.0, 1.5, 1'b1);
+        expect_current(exit + PERIOD / 2.0, 0.0, 1'b1);
+        expect_current(exit + 2.0 * PERIOD + PERIOD / 2.0, 0.0, 1'b1);
+        end_case(0, 0);
 
         // Every word survives a sleep
         begin_case("data kept through a sleep");
@@ -365,7 +420,7 @@ module model_tb;
         sleep_and_wake(10);
         for (int i = 0; i < 16; i++)
             read_back(i[3:0], expected_words[i]);
-        end_case(0);
+        end_case(0, 0);
 
         // READY is !PD && !p1 at each edge, so it stays low from the entry edge n to the
         // edge after the exit edge m, one cycle longer than the pulse: 2, 3 and 4 cycles
@@ -395,7 +450,7 @@ module model_tb;
                 fail($sformatf("first accepted read at %.3f ns, expected %.3f ns",
                                rise, entry + (length + 2) * PERIOD));
             expect_rd(rise + 3.0 + MARGIN, expected_words[4]);
-            end_case(0);
+            end_case(0, 0);
         end
 
         // PD rises again on the edge after it was first seen low
@@ -416,13 +471,13 @@ module model_tb;
         end
         at(rise + 2.0 * PERIOD + LAUNCH);
         set_power_down(exit, 1'b0);
-        expect_current(rise + 2.0 * PERIOD + PERIOD / 2.0, 1.5);
+        expect_current(rise + 2.0 * PERIOD + PERIOD / 2.0, 1.5, 1'b1);
         expect_ready(exit + PERIOD + 0.5 - MARGIN, 1'b0);
         expect_ready(exit + PERIOD + 0.5 + MARGIN, 1'b1);
         read_back(4'd4, expected_words[4]);
-        end_case(0);
+        end_case(0, 0);
 
-        // Window on WA
+        // Published window on WA, wider than the corner's own setup
         begin_case("setup and hold of WA");
         write_word(4'd10, 16'h1010);
         write_word(4'd11, 16'h1111);
@@ -435,19 +490,19 @@ module model_tb;
         write_word(4'd10, 16'h1010);
         write_word(4'd11, 16'h1111);
         launch(rise, 1'b1, 4'd10, 16'h7777, 1'b0, 4'd0);
-        at(rise + SETUP_OUTSIDE);
+        at(rise + SETUP_BOUND);
         wa = 4'd11;
         release_inputs(rise);
         read_back(4'd10, 16'h1010);
         read_back(4'd11, 16'h7777);
         launch(rise, 1'b1, 4'd10, 16'h7878, 1'b0, 4'd0);
-        at(rise + HOLD_OUTSIDE);
+        at(rise + AT_EDGE);
         wa = 4'd11;
         release_inputs(rise);
         read_back(4'd10, 16'h7878);
         read_back(4'd11, 16'h7777);
         launch(rise, 1'b1, 4'd10, 16'h7979, 1'b0, 4'd0);
-        at(rise + HOLD_INSIDE);
+        at(rise + CLOSE_INSIDE);
         wa = 4'd11;
         release_inputs(rise);
         read_back(4'd10, 'x);
@@ -456,11 +511,11 @@ module model_tb;
         at(rise + SETUP_INSIDE);
         wa = 4'd13;
         release_inputs(rise);
-        read_back(4'd12, pattern(12));
+        read_back(4'd12, expected_words[12]);
         read_back(4'd13, pattern(13));
-        end_case(2);
+        end_case(2, 0);
 
-        // Window on WD
+        // Published window on WD
         begin_case("setup and hold of WD");
         write_word(4'd11, 16'h1111);
         launch(rise, 1'b1, 4'd10, 16'h2222, 1'b0, 4'd0);
@@ -470,35 +525,35 @@ module model_tb;
         read_back(4'd10, 'x);
         read_back(4'd11, 16'h1111);
         launch(rise, 1'b1, 4'd10, 16'h2222, 1'b0, 4'd0);
-        at(rise + SETUP_OUTSIDE);
+        at(rise + SETUP_BOUND);
         wd = 16'h3333;
         release_inputs(rise);
         read_back(4'd10, 16'h3333);
         launch(rise, 1'b1, 4'd10, 16'h4444, 1'b0, 4'd0);
-        at(rise + HOLD_OUTSIDE);
+        at(rise + AT_EDGE);
         wd = 16'h5555;
         release_inputs(rise);
         read_back(4'd10, 16'h4444);
         launch(rise, 1'b1, 4'd10, 16'h4444, 1'b0, 4'd0);
-        at(rise + HOLD_INSIDE);
+        at(rise + CLOSE_INSIDE);
         wd = 16'h5555;
         release_inputs(rise);
         read_back(4'd10, 'x);
-        end_case(2);
+        end_case(2, 0);
 
-        // Window on RA
+        // Published window on RA
         begin_case("setup and hold of RA");
         write_word(4'd10, 16'h6666);
         write_word(4'd11, 16'h6767);
         read_moved(1'b1, SETUP_INSIDE, 'x);
-        read_moved(1'b1, SETUP_OUTSIDE, 16'h6767);
-        read_moved(1'b1, HOLD_OUTSIDE, 16'h6666);
-        read_moved(1'b1, HOLD_INSIDE, 'x);
+        read_moved(1'b1, SETUP_BOUND, 16'h6767);
+        read_moved(1'b1, AT_EDGE, 16'h6666);
+        read_moved(1'b1, CLOSE_INSIDE, 'x);
         read_back(4'd10, 16'h6666);
         read_moved(1'b0, SETUP_INSIDE, 16'h6666);
-        end_case(2);
+        end_case(2, 0);
 
-        // Window on PD
+        // Published window on PD, each violation followed by a flush through an unknown bias state
         begin_case("setup and hold of PD");
         rise = upcoming();
         at(rise + PD_SETUP_INSIDE);
@@ -511,7 +566,7 @@ module model_tb;
         wake_and_read(rise + 3.0 * PERIOD);
 
         rise = upcoming();
-        at(rise + PD_SETUP_OUTSIDE);
+        at(rise + PD_SETUP_BOUND);
         pd = 1'b1;
         expect_ready(rise + 0.5 - MARGIN, 1'b1);
         expect_ready(rise + 0.5 + MARGIN, 1'b0);
@@ -519,7 +574,7 @@ module model_tb;
         wake_and_read(rise + 3.0 * PERIOD);
 
         rise = upcoming();
-        at(rise + PD_HOLD_OUTSIDE);
+        at(rise + AT_EDGE);
         pd = 1'b1;
         expect_ready(rise + 0.5 + MARGIN, 1'b1);
         expect_rd(rise + 1.0 + MARGIN, 16'h6666);
@@ -528,12 +583,84 @@ module model_tb;
         wake_and_read(rise + 4.0 * PERIOD);
 
         rise = upcoming();
-        at(rise + PD_HOLD_INSIDE);
+        at(rise + CLOSE_INSIDE);
         pd = 1'b1;
         expect_ready(rise + 0.5 + MARGIN, 1'bx);
         expect_rd(rise + 1.0 + MARGIN, 'x);
         wake_and_read(rise + 3.0 * PERIOD);
-        end_case(2);
+        end_case(2, 2);
+
+        // PD inside its window on the entry edge leaves bias_on unknown two edges later
+        begin_case("sleep current unknown while the bias state is unknown");
+        rise = upcoming();
+        at(rise + CLOSE_INSIDE);
+        pd = 1'b1;
+        expect_current(rise + PERIOD / 2.0, 0.0, 1'b1);
+        expect_current(rise + PERIOD + PERIOD / 2.0, 0.0, 1'b1);
+        expect_current(rise + 2.0 * PERIOD + 0.5 - MARGIN, 0.0, 1'b1);
+        expect_current(rise + 2.0 * PERIOD + 0.5 + MARGIN, 1.5, 1'b0);
+        expect_current(rise + 3.0 * PERIOD + 0.5 + MARGIN, 1.5, 1'b1);
+        wake_and_read(rise + 4.0 * PERIOD);
+        end_case(1, 1);
+
+        // Z on a data, address or enable pin is stored and read as X
+        begin_case("Z on the inputs taken as X");
+        write_word(4'd7, 16'hzzzz);
+        read_back(4'd7, 16'hxxxx);
+        write_word(4'd8, 16'h00zz);
+        read_back(4'd8, 16'h00xx);
+        write_word(4'd6, 16'h6161);
+        launch(rise, 1'b0, 4'd0, 16'h0000, 1'b1, 4'hz);
+        release_inputs(rise);
+        expect_rd(rise + 3.0 + MARGIN, 'x);
+        read_back(4'd6, 16'h6161);
+        launch(rise, 1'bz, 4'd9, 16'h9999, 1'b0, 4'd0);
+        release_inputs(rise);
+        read_back(4'd9, 'x);
+        read_back(4'd6, 16'h6161);
+        end_case(0, 0);
+
+        // CLK through X or Z between its edges, with a write held, without one, and with WE and WA unknown
+        begin_case("unknown CLK edges");
+        write_word(4'd5, 16'h5555);
+        write_word(4'd6, 16'h6666);
+        read_back(4'd6, 16'h6666);
+        launch(rise, 1'b1, 4'd5, 16'h1234, 1'b0, 4'd0);
+        at(rise + 7.0);
+        clock_x = 1'b1;
+        expect_rd(rise + 7.0 + MARGIN, 'x);
+        expect_ready(rise + 7.0 + MARGIN, 1'bx);
+        at(rise + 7.5);
+        clock_x = 1'b0;
+        release_inputs(rise + 7.0);
+        expect_ready(rise + PERIOD + 0.5 - MARGIN, 1'bx);
+        expect_ready(rise + PERIOD + 0.5 + MARGIN, 1'b1);
+        expect_rd(rise + PERIOD + PERIOD / 2.0, 'x);
+        read_back(4'd6, 16'h6666);
+        read_back(4'd5, 'x);
+        rise = upcoming() - PERIOD;
+        at(rise + 7.0);
+        clock_z = 1'b1;
+        expect_rd(rise + 7.0 + MARGIN, 'x);
+        expect_ready(rise + 7.0 + MARGIN, 1'bx);
+        at(rise + 7.5);
+        clock_z = 1'b0;
+        read_back(4'd6, 16'h6666);
+        read_back(4'd5, 'x);
+        rise = upcoming() - PERIOD;
+        at(rise + LAUNCH);
+        we = 1'bx;
+        wa = 4'hz;
+        at(rise + 2.0);
+        clock_x = 1'b1;
+        at(rise + 2.5);
+        clock_x = 1'b0;
+        expect_ready(rise + 2.5 + MARGIN, 1'bx);
+        release_inputs(rise + 2.0);
+        read_back(4'd0, 'x);
+        read_back(4'd15, 'x);
+        read_back(4'd6, 'x);
+        end_case(0, 3);
 
         $display("model_failures = %0d", model_failures);
         if (model_failures != 0)

@@ -47,6 +47,7 @@ module model_tb_random;
     // Reference state, with RD already clamped when the power-up flush ends
     logic [15:0] words [0:15];
     logic [15:0] rd_expected = 16'h0000;
+    bit rd_void = 1'b0;
     logic pd_0 = 1'b1, pd_1 = 1'b1, pd_2 = 1'b1;
 
     task automatic at(realtime when);
@@ -126,15 +127,22 @@ module model_tb_random;
             issued = we || re;
 
             // Expected RD between RD_MIN and RD_MAX, and after RD_MAX
+            // RD carries no data from a refused access or the clamp's release to the next accepted read.
+            if (clamp_before && !clamp_now) begin
+                rd_expected = 'x;
+                rd_void = 1'b1;
+            end
             if (issued && !accepted) begin
                 refused++;
                 rd_expected = 'x;
+                rd_void = 1'b1;
             end else if (clamp_now && !clamp_before) begin
-                rd_expected = 16'h0000;
+                rd_expected = rd_void ? 16'hxxxx : 16'h0000;
             end
             rd_during = ((accepted && re) || (issued && !accepted)) ? 16'hxxxx : rd_expected;
             if (accepted && re) begin
                 reads++;
+                rd_void = 1'b0;
                 if (we && wa == ra) begin
                     conflicts++;
                     rd_expected = 'x;
@@ -157,8 +165,9 @@ module model_tb_random;
                     mismatch($sformatf("RD = %h at %.3f ns, expected %h", rd, $realtime, rd_expected));
                 if (ready !== (!pd_0 && !pd_1))
                     mismatch($sformatf("READY = %b at %.3f ns, expected %b", ready, $realtime, !pd_0 && !pd_1));
-                if (dut.sleep_current_ua != ((pd_0 && pd_1 && pd_2) ? dut.SLEEP_UA : 0.0))
-                    mismatch($sformatf("sleep_current_ua = %g at %.3f ns", dut.sleep_current_ua, $realtime));
+                if (dut.sleep_current_ua != ((pd_0 && pd_1 && pd_2) ? dut.SLEEP_UA : 0.0) || !dut.sleep_current_known)
+                    mismatch($sformatf("sleep_current_ua = %g, known %b at %.3f ns",
+                                       dut.sleep_current_ua, dut.sleep_current_known, $realtime));
             end
 
             if (cycle % PROGRESS == 0)
@@ -167,6 +176,8 @@ module model_tb_random;
 
         $display("model_tb_random: seed %0d, %0d cycles, %0d reads checked (%0d with a write to the same word), %0d writes, %0d sleeps, %0d refused accesses",
                  seed, cycles, reads, conflicts, writes, sleeps, refused);
+        if (dut.warning_count != 0 || dut.violation_count != 0)
+            mismatch($sformatf("%0d warnings and %0d timing violations printed", dut.warning_count, dut.violation_count));
         $display("model_random_mismatches = %0d", mismatches);
         if (mismatches != 0)
             $fatal(1, "model_tb_random: %0d mismatches", mismatches);

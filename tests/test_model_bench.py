@@ -1,4 +1,5 @@
 """Model bench: figure reading, composition and error"""
+import shutil
 import sys
 from pathlib import Path
 
@@ -63,6 +64,73 @@ def test_error_pct_both_signs_and_factor_two():
         model_bench.error_pct(-1.0, 1.0)
 
 
+def test_guard_widens_both_ends_by_known_amounts():
+    timing = model_bench.compose(STAGE)
+    wide = model_bench.guarded(timing, 0.05)
+    assert wide["rd_min_ns"] == pytest.approx(0.551)
+    assert wide["rd_max_ns"] == pytest.approx(0.9975)
+    assert wide["rd_rise_ns"] == pytest.approx(0.95)
+    assert model_bench.guarded(timing, 0.1)["rd_min_ns"] == pytest.approx(0.522)
+    assert model_bench.guarded(timing, 0.0) == timing
+    assert model_bench.guarded(timing)["rd_max_ns"] == pytest.approx(0.95 * (1 + model_bench.COMPOSITION_GUARD))
+
+
+def test_guard_outside_zero_to_one_fails():
+    timing = model_bench.compose(STAGE)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.guarded(timing, -0.05)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.guarded(timing, 1.0)
+
+
+def test_enclosure_margins_inside_and_outside():
+    # Model window 0.90 to 1.90 ns around a read bench's 0.92 to 1.87 ns, then the reverse
+    wide = model_bench.enclosure({"model_shortest_ns": 0.90, "model_access_ns": 1.90},
+                                 {"hold_ns": 0.92, "access_ns": 1.87})
+    assert wide["model_hold_margin_ns"] == pytest.approx(0.02)
+    assert wide["model_access_margin_ns"] == pytest.approx(0.03)
+    narrow = model_bench.enclosure({"model_shortest_ns": 0.92, "model_access_ns": 1.87},
+                                   {"hold_ns": 0.90, "access_ns": 1.90})
+    assert narrow["model_hold_margin_ns"] == pytest.approx(-0.02)
+    assert narrow["model_access_margin_ns"] == pytest.approx(-0.03)
+
+
+def test_enclosure_missing_figure_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.enclosure({"model_access_ns": 1.9}, {"hold_ns": 0.92, "access_ns": 1.87})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.enclosure({"model_shortest_ns": 0.9, "model_access_ns": 1.9}, {"access_ns": 1.87})
+
+
+def test_guard_encloses_the_review_figures_at_ss():
+    # Composed 0.9327 to 1.841 ns against the read bench's 0.92 to 1.87 ns at ss
+    composed = {"rd_min_ns": 0.9327, "rd_max_ns": 1.841, "rd_rise_ns": 1.841, "rd_fall_ns": 1.0}
+    whole = {"hold_ns": 0.92, "access_ns": 1.87}
+    for timing, encloses in ((composed, False), (model_bench.guarded(composed), True)):
+        margins = model_bench.enclosure({"model_shortest_ns": timing["rd_min_ns"],
+                                         "model_access_ns": timing["rd_max_ns"]}, whole)
+        assert (min(margins.values()) >= 0) == encloses
+
+
+# Round composed window of 0.6 to 1.0 ns and round blocks for the model's read bench
+ROUND = {"rd_min_ns": 0.6, "rd_max_ns": 1.0, "rd_rise_ns": 1.0, "rd_fall_ns": 0.7, "ready_ns": 0.3,
+         "clamp_ns": 0.8, "setup_ns": 0.3, "hold_ns": -0.1, "pd_setup_ns": 0.2, "pd_hold_ns": -0.1,
+         "sleep_ua": 1.5, "corner": "tt"}
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus Verilog")
+def test_model_carries_the_guarded_window(tmp_path):
+    whole = {"hold_ns": 0.59, "access_ns": 1.02}
+    model = model_bench.run_model(tmp_path, model_bench.guarded(ROUND, 0.05))
+    assert model["model_shortest_ns"] == pytest.approx(0.57, abs=0.0015)
+    assert model["model_access_ns"] == pytest.approx(1.05, abs=0.0015)
+    margins = model_bench.enclosure(model, whole)
+    assert margins["model_hold_margin_ns"] == pytest.approx(0.02, abs=0.0015)
+    assert margins["model_access_margin_ns"] == pytest.approx(0.03, abs=0.0015)
+    bare = model_bench.enclosure(model_bench.run_model(tmp_path, ROUND), whole)
+    assert bare["model_hold_margin_ns"] < 0 and bare["model_access_margin_ns"] < 0
+
+
 def test_kit_cells_leaves_out_the_cells_already_defined():
     kit = ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\n.ends\n.subckt sg13g2_buf_1 X A VDD VSS\nXN0 X A VSS VSS n\n.ends\n"
     netlist = ".subckt SG13G2_INV_1 Y A VDD VSS\n.ends\n"
@@ -119,3 +187,22 @@ def test_corner_file_selects_each_corner_and_defaults_to_typical():
     assert body == ["`ifdef BLERF8_CORNER_SS", "`define BLERF8_RD_MAX_NS 1.7",
                     "`elsif BLERF8_CORNER_FF", "`define BLERF8_RD_MAX_NS 0.6",
                     "`else", "`define BLERF8_RD_MAX_NS 1.0", "`endif"]
+
+
+MARGIN_TEXT = "model_hold_margin_ns = 0.025\nmodel_access_margin_ns = 0.04\nread_error_pct = 5.1\n"
+
+
+def test_corner_margins_read_and_checked():
+    assert make_model_corners.margins(MARGIN_TEXT) == {"model_hold_margin_ns": 0.025,
+                                                       "model_access_margin_ns": 0.04}
+    with pytest.raises(model_bench.BenchError):
+        make_model_corners.margins(MARGIN_TEXT.replace("= 0.025", "= -0.003"))
+    with pytest.raises(model_bench.BenchError):
+        make_model_corners.margins(MARGIN_TEXT.replace("= 0.04", "= -0.001"))
+
+
+def test_corner_margins_missing_or_garbled_fail():
+    with pytest.raises(model_bench.BenchError):
+        make_model_corners.margins("model_hold_margin_ns = 0.025\n")
+    with pytest.raises(model_bench.BenchError):
+        make_model_corners.margins("model_hold_margin_ns = 0.025\nmodel_access_margin_ns = 0.04x\n")

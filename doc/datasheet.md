@@ -23,7 +23,7 @@ The corners below are tt (1.2 V, 27 C), ss (1.08 V, -40 C, worst wire capacitanc
 | WA[3:0], WD[15:0], WE | input | 1.77 fF each | Write address, data and enable. |
 | RA[3:0], RE | input | 1.77 fF each | Read address and enable. |
 | PD | input | 9.85 fF | Power-down request, synchronous to CLK. It is also the power-up reset. |
-| RD[15:0] | output | 3.45 fF each, own | Read data. It holds the last word read outside read cycles, and is 0 from the edge after PD is first seen high until READY rises. |
+| RD[15:0] | output | 3.45 fF each, own | Read data. It holds the last word read outside read cycles, and the clamp holds it at 0 from the edge after PD is first seen high until READY rises. After a refused access, and from the rise of READY after a sleep, it carries no data until the next accepted read. The timed model drives X there. |
 | READY | output | 2.93 fF, own | High while the macro accepts accesses. |
 | VDD, VSS | supply | | The array and the sequencer run from VDD. The periphery runs from an internal rail behind the header. |
 
@@ -37,9 +37,10 @@ An output's own capacitance is that of the sequencer's gate that drives it, and 
 
 - An access is accepted at a rising edge of CLK only while READY is high. An access issued at the edge that first samples PD high (edge n) is still accepted and completes, and a read issued there is delivered on RD until edge n+1.
 - Writes must not be issued from the edge after the one that first samples PD high until an edge that samples READY high. The macro ignores them, so the word keeps its old value, and a controller must not count on them.
+- A read or write issued while READY is low is refused, and RD then carries no data until the next accepted read. The macro holds RD at 0 while READY is low, and the timed model drives X on RD from the refused edge until that read delivers, also through a later sleep.
 - A write and a read of the same word in one cycle give an undefined RD. The write completes.
-- RD is undefined from the rise of READY until the first read after wake, because the read latches lose their contents while the periphery is off.
-- After VDD is up, PD must be high for at least 3 rising edges of CLK before READY is valid. CLK must keep running for 3 rising edges after PD rises before it stops, and must run for at least one rising edge before PD falls.
+- RD is undefined from the rise of READY until the first read after wake, because the read latches lose their contents while the periphery is off. The timed model drives X on RD from the clamp's release, with READY rising, until that read delivers.
+- After VDD is up, PD must be high for at least 3 rising edges of CLK before READY is valid. CLK must keep running for 3 rising edges after PD rises before it stops, and must run for at least one rising edge before PD falls. Until PD has been sampled high at 3 rising edges in a row, the timed model drives READY and RD X, refuses every access, makes the word of any write X and prints one warning.
 
 ## Timing
 
@@ -192,11 +193,24 @@ The sleep bench also runs at ff, 1.32 V, -40 C in every sign-off, as a printed r
 
 ## Timed model
 
-`model/blerf8.sv` is a timed SystemVerilog model of the macro for chip simulations, with the same pins. It stores the 16 words and follows the sequencer's equations, drives RD unknown from the shortest to the longest CLK-to-RD delay of every read, and drives X where the macro gives no defined result: a read or write while READY is low, a read and a write of the same word in one cycle, and any setup or hold violation, PD included. It reports its sleep current while asleep. `doc/model.md` tells you how to compile it and what it checks.
+`model/blerf8.sv` is a timed SystemVerilog model of the macro for chip simulations, with the same pins. It stores the 16 words and follows the sequencer's equations, and drives RD unknown from the shortest to the longest CLK-to-RD delay of every read. It is never cleaner than the macro, so it drives X wherever the macro gives no defined result.
 
-Its parameters at each corner come from the model bench, which simulates blocks on their own with their real loads and never reads another bench's output. The read access is composed of three stages: CLK through the clock block, read decoder and wordline driver to RWL, RWL through the extracted column slice to the sense output, and the sense output through the read latch, the route and the clamp gate into the output load. A 0 read after a 1 is timed from CLK through the read latch clock instead, since RD falls as soon as the latch opens onto the precharged sense output. Input and PD setup and hold come from bisections on one input latch and on the sequencer's first flip-flop, READY and the clamp from the routed sequencer with its loads, and the sleep current from the array with its footer, the header and the sequencer, each settled 100 ms (`doc/model_blocks.md`). The bench then runs the model in Icarus with these figures, measures its CLK-to-RD and compares it with the read bench on transistors at the same corner.
+| Case | Model |
+|---|---|
+| Before PD has been sampled high at 3 rising edges in a row after time 0 | READY and RD X, every access refused and the word of any write X, one warning |
+| A read or write while READY is low | RD X from that edge until the next accepted read delivers |
+| READY rising after a sleep | RD X from the clamp's release until the first accepted read delivers |
+| A read and a write of the same word in one cycle | RD X until the next read delivers |
+| An input change inside the published setup window (0.4 ns, PD 0.45 ns, hold 0 ns) | A setup violation, with the affected words, RD or sequencer state X |
+| A CLK change that may be a rising edge (0 to X, X to 1, Z) | RD and READY X, the word being written X, a warning |
+| Z on any input | Taken as X |
+| bias_on unknown | The sleep current flagged unknown, with a warning |
 
-The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at commit c17d53a (the design of this sign-off). Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last two columns compare the model's access time with the whole read path on transistors in the same runs.
+It reports its sleep current while asleep. `doc/model.md` tells you how to compile it and what it checks.
+
+Its parameters at each corner come from the model bench, which simulates blocks on their own with their real loads and never reads another bench's output. The read access is composed of three stages: CLK through the clock block, read decoder and wordline driver to RWL, RWL through the extracted column slice to the sense output, and the sense output through the read latch, the route and the clamp gate into the output load. A 0 read after a 1 is timed from CLK through the read latch clock instead, since RD falls as soon as the latch opens onto the precharged sense output. Input and PD setup and hold come from bisections on one input latch and on the sequencer's first flip-flop, READY and the clamp from the routed sequencer with its loads, and the sleep current from the array with its footer, the header and the sequencer, each settled 100 ms (`doc/model_blocks.md`). The bench widens the composed read window by a guard of 5% at both ends, so that the model's shortest CLK-to-RD is the composed one times 0.95 and its access the composed one times 1.05. It then runs the model in Icarus with these figures, measures its CLK-to-RD and compares it with the read bench on transistors at the same corner. It prints how far the model's window reaches beyond the read bench's at each end, as model_hold_margin_ns and model_access_margin_ns, and fails if either is below 0, so the model's RD is X wherever the transistors' may still move. The bisected setup and hold are kept in the model for information only. Its checks use the published windows, and it stops in elaboration if a corner's bisected figure lies outside them.
+
+The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at commit c17d53a (the design of this sign-off), before the guard was added. Its read windows are therefore the composed ones without the guard, and `make model-corners` has not been run with the guard yet. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last two columns compare the model's access time with the whole read path on transistors in the same runs.
 
 | Corner | Shortest CLK to RD (ns) | Access (ns) | CLK to READY (ns) | CLK to RD clamped (ns) | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) | Sleep (uA) | Access on transistors (ns) | Model error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -206,9 +220,9 @@ The table is the committed corner file (`model/blerf8_corners.svh`), made by `ma
 | sf, 1.08 V, -40 C | 0.72 | 1.40 | 0.29 | 1.14 | 0.28 | -0.10 | 0.14 | -0.09 | 0.00163 | 1.43 | 1.8 |
 | fs, 1.08 V, 125 C | 0.71 | 1.37 | 0.31 | 1.19 | 0.29 | -0.14 | 0.13 | -0.11 | 0.31 | 1.39 | 1.6 |
 
-The model's access time agrees with the transistors within 1.8% at every corner, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave 1.26% in the clean-clone sign-off run of 2026-12-26 at commit c17d53a (model_read_agreement). The shortest CLK-to-RD of the model and the read bench's output hold differ by at most 13 ps at any corner. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
+The composed access time agrees with the transistors within 1.8% at every corner. Without the guard the model's window was up to 13 ps late on the read bench's output hold and up to 28 ps early on its access, so it was narrower than the transistors'. The guard of 5% covers both, and by the table's figures it puts the model's access 3 to 4% above the transistors', against the specification's 15% at typical. One run of the model bench at tt with the guard (`signoff sim signoff/blerf8.toml model --corner tt`, on the design of this sign-off) gave a model window of 0.538 to 1.124 ns around the read bench's 0.557 to 1.087 ns, margins of 19 ps at the hold and 37 ps at the access, and a model error of 3.39%. The sign-off's own model bench, which runs at typical only, gave 1.26% in the clean-clone sign-off run of 2026-12-26 at commit c17d53a (model_read_agreement), before the guard. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
 
-Two records run on the model outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
+Two records run on the model with the rules above outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
 
 ## Sequencer place and route
 
