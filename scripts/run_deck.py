@@ -6,14 +6,20 @@ Usage: run_deck.py DECK CORNER [--dir FOLDER] [--seed N] [--temp T] [--vdd V]
 
 The deck holds no model lines; this script puts the kit's corner sections,
 the temperature and vdd ahead of it, as the sign-off run does, and fails on
-any simulator error or failed measure. --process, --res and --cap replace the
+any simulator error, failed measure or missing bits_correct figure. --process, --res and --cap replace the
 corner's transistor, resistor and wire capacitor sections, to cross them.
+While ngspice runs, it prints the simulated time every 5% of the deck's
+transient run, and it ends with a PASS or FAIL line that names the run folder.
 """
 import argparse
+import math
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -23,6 +29,213 @@ CONFIG = ROOT / "signoff" / "blerf8.toml"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter", re.M)
 FAILED = re.compile(r"^\s*(\S+)\s*=\s*failed|^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!|^Error: measure\s+(\S+)", re.M | re.I)
+REFERENCE = re.compile(r"^\s*Reference value\s*:\s*(\S+)")
+ANALYSES = {"ac", "dc", "disto", "noise", "op", "pss", "pz", "sens", "sp", "tf", "tran"}
+BLOCKS = {"if", "while", "repeat", "dowhile", "foreach"}
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
+UNITS = [(1e-12, "ps"), (1e-9, "ns"), (1e-6, "us"), (1e-3, "ms"), (1.0, "s")]
+STEP = 5
+HEARTBEAT = 60
+REQUIRED = ("bits_correct",)
+
+
+class ProgressUnknown(Exception):
+    """The deck's transient run can not be followed."""
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix, in base units."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", word.lower())
+    if not match:
+        raise ValueError(f"not a number: {word!r}")
+    value, suffix = float(match.group(1)), match.group(2)
+    if suffix.startswith("meg"):
+        return value * 1e6
+    if suffix.startswith("mil"):
+        return value * 25.4e-6
+    return value * SCALES.get(suffix[:1], 1.0)
+
+
+def stop_time(line):
+    """The stop time in seconds of one line 'tran TSTEP TSTOP [TSTART [TMAX]] [uic]'."""
+    words = line.split()
+    if not words or words[0].lower() not in ("tran", ".tran"):
+        raise ValueError(f"not a tran line: {line.strip()!r}")
+    numbers = [word for word in words[1:] if word.lower() != "uic"]
+    if not 2 <= len(numbers) <= 4:
+        raise ValueError(f"tran line without a step and a stop time: {line.strip()!r}")
+    step, stop, *rest = [spice_number(word) for word in numbers]
+    start = rest[0] if rest else 0.0
+    if not (step > 0 and stop > start >= 0):
+        raise ValueError(f"tran line with no positive run: {line.strip()!r}")
+    return stop
+
+
+def plan(text):
+    """The stop time of the deck's one transient run, and how many analyses ngspice runs ahead of it."""
+    control, cards, has_control, inside = [], [], False, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        word = line.split()[0].lower() if line else ""
+        if not word or word.startswith("*"):
+            continue
+        if word == ".control":
+            has_control = inside = True
+        elif word == ".endc":
+            inside = False
+        else:
+            (control if inside else cards).append((word, line))
+    dotted = [(word[1:], line) for word, line in cards if word.startswith(".") and word[1:] in ANALYSES]
+
+    # List the analyses in the order that ngspice runs them
+    if not has_control:
+        if len(dotted) > 1:
+            raise ProgressUnknown(f"the deck has {len(dotted)} analysis cards and no .control section")
+        sequence = dotted
+    else:
+        sequence, depth = [], 0
+        for word, line in control:
+            if word in BLOCKS:
+                depth += 1
+            elif word == "end":
+                depth -= 1
+            elif word == "goto":
+                raise ProgressUnknown("the .control section jumps with goto")
+            elif word in ANALYSES or word == "run":
+                if depth:
+                    raise ProgressUnknown(f"the deck runs {word} inside a loop or an if")
+                if word == "run" and len(dotted) != 1:
+                    raise ProgressUnknown(f"run starts {len(dotted)} analysis cards")
+                sequence += dotted if word == "run" else [(word, line)]
+    transients = [index for index, (word, _) in enumerate(sequence) if word == "tran"]
+    if len(transients) != 1:
+        raise ProgressUnknown(f"the deck runs {len(transients)} transient analyses, not one")
+    line = sequence[transients[0]][1]
+    try:
+        return stop_time(line), transients[0]
+    except ValueError as error:
+        raise ProgressUnknown(str(error)) from None
+
+
+class Progress:
+    """Follows ngspice's reference values through the deck's transient run.
+
+    ngspice -b writes 'Reference value : T' about every quarter second of CPU time for every analysis, with the
+    sweep value of a dc or ac run in T, so only the values between the start and the end of the transient count.
+    """
+
+    def __init__(self, text, step=STEP):
+        self.step, self.analysis, self.running, self.reached, self.bucket = step, -1, False, 0.0, 0
+        try:
+            self.stop, self.ahead = plan(text)
+            self.unknown = None
+        except ProgressUnknown as reason:
+            self.stop, self.ahead, self.unknown = None, None, str(reason)
+            return
+        self.scale, self.unit = next(((scale, unit) for scale, unit in UNITS if self.stop / scale < 1e4), UNITS[-1])
+        span = self.stop / self.scale
+        self.digits = 0 if span >= 100 else 1 if span >= 10 else 2
+
+    def opening(self):
+        """The message to print before the run, if any."""
+        return f"progress unknown, {self.unknown}; printing the wall time every minute" if self.unknown else None
+
+    def lose(self, reason):
+        self.unknown = reason
+        return f"progress unknown from here, {reason}"
+
+    def feed(self, line, minutes):
+        """The message to print for one line of ngspice's output, if any."""
+        if self.unknown:
+            return None
+        if line.lstrip().startswith("Doing analysis at"):
+            self.analysis += 1
+            self.running = self.analysis == self.ahead
+            return None
+        if line.lstrip().startswith("No. of Data Rows"):
+            self.running = False
+            return None
+        match = REFERENCE.match(line)
+        if not match or not self.running:
+            return None
+        try:
+            reached = float(match.group(1))
+        except ValueError:
+            return self.lose(f"unreadable line {line.strip()!r}")
+
+        # Refuse a time beyond the stop or going back, rather than print a wrong percentage
+        if not self.reached <= reached <= self.stop * 1.001:
+            return self.lose(f"ngspice reported {reached:g} s after {self.reached:g} s, "
+                             f"against a stop of {self.stop:g} s")
+        self.reached = reached
+        percent = 100 * reached / self.stop
+        if percent < (self.bucket + 1) * self.step:
+            return None
+        self.bucket = int(percent // self.step)
+        return (f"{math.floor(percent)}% ({reached / self.scale:.{self.digits}f} of {self.stop / self.scale:g} "
+                f"{self.unit} simulated, {minutes:.1f} min)")
+
+
+def missing_figures(deck_text, log):
+    """The figures in REQUIRED that the deck echoes and the log lacks as a finite number."""
+    missing = []
+    for name in REQUIRED:
+        if not re.search(rf"(?im)^\s*echo\b.*\b{name}\s*=", deck_text):
+            continue
+        values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log)
+        try:
+            readable = bool(values) and all(math.isfinite(float(value)) for value in values)
+        except ValueError:
+            readable = False
+        if not readable:
+            missing.append(name)
+    return missing
+
+
+def simulate(command, folder, environment, seconds, report):
+    """Run ngspice, hand each line of its output and each idle second to report; the exit code, stdout and stderr.
+
+    The exit code is None after a time-out.
+    """
+    process = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, errors="replace")
+    lines, stderr = queue.Queue(), []
+
+    def read_stdout():
+        for line in process.stdout:
+            lines.put(line)
+        lines.put(None)
+
+    readers = [threading.Thread(target=read_stdout, daemon=True),
+               threading.Thread(target=lambda: stderr.append(process.stderr.read()), daemon=True)]
+    for reader in readers:
+        reader.start()
+
+    # Read the output as it comes, up to the time-out
+    start, stdout, timed_out = time.monotonic(), [], False
+    while True:
+        left = start + seconds - time.monotonic()
+        if left <= 0:
+            process.kill()
+            timed_out = True
+            break
+        try:
+            line = lines.get(timeout=min(left, 1.0))
+        except queue.Empty:
+            report(None, time.monotonic() - start)
+            continue
+        if line is None:
+            break
+        stdout.append(line)
+        report(line, time.monotonic() - start)
+
+    # Collect what is left after the kill
+    process.wait()
+    for reader in readers:
+        reader.join()
+    while timed_out and (line := lines.get()) is not None:
+        stdout.append(line)
+    return None if timed_out else process.returncode, "".join(stdout), "".join(stderr)
 
 
 def corners():
@@ -113,24 +326,46 @@ def main():
 
     print(f"run_deck: {deck.name} at {label} in {folder}", flush=True)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, errors="replace", timeout=args.minutes * 60)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"run_deck: {deck.name} timed out after {args.minutes} minutes")
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    progress = Progress(text)
+    prefix = f"run_deck: {deck.name} at {label}:"
+    if progress.opening():
+        print(f"{prefix} {progress.opening()}", flush=True)
+    beat = [HEARTBEAT]
 
-    # Fail on any error or failed measure
+    def report(line, seconds):
+        message = progress.feed(line, seconds / 60) if line is not None else None
+        if message:
+            print(f"{prefix} {message}", flush=True)
+        elif progress.unknown and seconds >= beat[0]:
+            print(f"{prefix} running, {seconds / 60:.1f} min", flush=True)
+        while seconds >= beat[0]:
+            beat[0] += HEARTBEAT
+
+    start = time.monotonic()
+    code, stdout, stderr = simulate(["ngspice", "-b", run.name], folder, environment, args.minutes * 60, report)
+    minutes = (time.monotonic() - start) / 60
+    log = stdout + stderr
+    (folder / "run.log").write_text(log)
+    shown = os.path.relpath(folder) if folder.is_relative_to(Path.cwd()) else str(folder)
+    ending = f"{deck.name} at {label}, {minutes:.1f} min, run folder {shown}"
+    if code is None:
+        sys.stdout.flush()
+        sys.exit(f"run_deck: FAIL {ending}: timed out after {args.minutes:g} minutes; see {folder}/run.log")
+
+    # Fail on any error, failed measure or missing figure
     errors = [line for line in log.split("\n") if ERROR.search(line)]
     failed = [next(filter(None, match.groups())) for match in FAILED.finditer(log)]
+    missing = missing_figures(text, log)
     for line in log.split("\n"):
         if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$", line) and not line.strip().startswith("."):
             print(line.strip())
-    if errors or failed or done.returncode:
+    if errors or failed or missing or code:
         print("\n".join(errors[:5]))
-        sys.exit(f"run_deck: {deck.name} failed at {label} (exit {done.returncode}, "
-                 f"failed measures: {', '.join(failed) or 'none'}); see {folder}/run.log")
+        sys.stdout.flush()
+        absent = "".join(f", no figure {name}" for name in missing)
+        sys.exit(f"run_deck: FAIL {ending}: exit {code}, failed measures: {', '.join(failed) or 'none'}{absent}; "
+                 f"see {folder}/run.log")
+    print(f"run_deck: PASS {ending}", flush=True)
 
 
 if __name__ == "__main__":

@@ -74,7 +74,7 @@ The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is c
 | `make model-corners` | Runs the model bench at every corner and writes `model/blerf8_corners.svh`. |
 | `make sleep-temperature` | The sleep bench at tt and ff from -40 C to 125 C, outside CI. |
 | `make plots` | Draws the datasheet's plots from a sign-off run (`RUN=`, `BUTTERFLY=`) and the sleep sweep. |
-| `make macro` | The whole-macro bench at typical on the schematic (`CORNER=ss` and so on for another corner). |
+| `make macro` | The whole-macro bench at typical on the schematic (`CORNER=ss` and so on for another corner). It takes about 30 minutes at tt and 40 to 55 minutes at ss on one core, prints its progress every 5% and ends with a line that says PASS or FAIL and names the run folder. |
 | `make blocks` | Each block's own bench at one corner, on the schematic. |
 | `make crossings` | Each block's bench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`). |
 | `make leakage` | The device and kit-cell leakage figures that size the sleep budget. |
