@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+# Solver time of a sign-off run, by bench
+import argparse
+import re
+import sys
+from pathlib import Path
+
+LINE = re.compile(r"^Total analysis time \(seconds\) =\s*(\S+)\s*$", re.M)
+ANY_LINE = re.compile(r"^Total analysis time", re.M)
+
+
+class TimesError(Exception):
+    pass
+
+
+def solver_seconds(text, where="log"):
+    """Seconds of solver time in one log, adding the segments between simulator resets."""
+    values = []
+    for line in text.splitlines():
+        if not ANY_LINE.match(line):
+            continue
+        parsed = LINE.match(line)
+        try:
+            value = float(parsed.group(1)) if parsed else -1.0
+        except ValueError:
+            value = -1.0
+        if value < 0:
+            raise TimesError(f"{where}: cannot read '{line.strip()}'")
+        values.append(value)
+    if not values:
+        raise TimesError(f"{where}: no solver time printed")
+
+    # Keep the last value of each segment, since ngspice's count grows until a reset
+    total = 0.0
+    for index, value in enumerate(values):
+        if index + 1 == len(values) or values[index + 1] < value:
+            total += value
+    return total
+
+
+def collect(folder):
+    """Solver seconds of every deck run, keyed by (fault or '', bench, run label).
+
+    A run log without the solver's line stops the count, since a run left out would make
+    the table look cheaper than it was. Command benches write no run.log and are not counted.
+    """
+    folder = Path(folder)
+    if not (folder / "spec").is_dir():
+        raise TimesError(f"{folder}: no spec folder, so not a sign-off run folder")
+    runs = {}
+    for log in sorted(folder.rglob("spec/*/*/run.log")):
+        relative = log.relative_to(folder).parts
+        fault = relative[1] if relative[0] == "faults" else ""
+        bench, label = relative[-3], relative[-2]
+        runs[(fault, bench, label)] = solver_seconds(log.read_text(errors="replace"), str(log))
+    if not runs:
+        raise TimesError(f"{folder}: no deck run logs under spec/")
+    return runs
+
+
+def table(runs):
+    """Rows of bench, runs, summed minutes and the slowest run, largest first, then the faults.
+
+    ngspice times its analysis on the wall clock, so a run's figure is its CPU time only while it
+    has a core to itself, as under signoff run -j with one run a core.
+    """
+    rows = []
+    for fault in sorted({key[0] for key in runs}):
+        benches = sorted({key[1] for key in runs if key[0] == fault})
+        group = []
+        for bench in benches:
+            times = {key[2]: seconds for key, seconds in runs.items() if key[:2] == (fault, bench)}
+            slowest = max(times, key=times.get)
+            group.append((fault, bench, len(times), sum(times.values()) / 60, slowest, times[slowest] / 60))
+        rows += sorted(group, key=lambda row: -row[3])
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder")
+    parser.add_argument("--markdown", action="store_true")
+    args = parser.parse_args()
+    try:
+        rows = table(collect(args.folder))
+    except TimesError as error:
+        sys.exit(f"run_times: {error}")
+
+    rows_total = sum(row[3] for row in rows if not row[0])
+    faults_total = sum(row[3] for row in rows if row[0])
+    if args.markdown:
+        print("| Fault | Bench | Runs | Solver time (min) | Slowest run | Its time (min) |")
+        print("|---|---|---|---|---|---|")
+    for fault, bench, count, minutes, slowest, slowest_minutes in rows:
+        if args.markdown:
+            print(f"| {fault or '(clean rows)'} | {bench} | {count} | {minutes:.1f} | {slowest} | {slowest_minutes:.1f} |")
+        else:
+            print(f"run_times: {fault or 'rows'} {bench}: {count} runs, {minutes:.1f} min, "
+                  f"slowest {slowest} {slowest_minutes:.1f} min")
+    print(f"run_times: rows {rows_total:.1f} min, faults {faults_total:.1f} min, "
+          f"total {rows_total + faults_total:.1f} min of solver time")
+
+
+if __name__ == "__main__":
+    main()
