@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -253,6 +254,10 @@ def main():
     lines.append(f"read_error_pct = {error:.3g}")
     print("\n".join(lines))
     (run / FIGURES_FILE).write_text("\n".join(lines) + "\n")
+
+    # Report the simulations' CPU time for the run-time table
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: the simulations took {used.ru_utime + used.ru_stime:.1f} s of CPU time")
 
     # Fail when the model's RD window is narrower than the transistors' at either end
     short = [name for name in MARGINS if margins[name] < 0]

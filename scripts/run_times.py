@@ -3,10 +3,12 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 LINE = re.compile(r"^Total analysis time \(seconds\) =\s*(\S+)\s*$", re.M)
 ANY_LINE = re.compile(r"^Total analysis time", re.M)
+COMMAND_CPU = re.compile(r"took ([0-9.]+) s of (?:wall time and ([0-9.]+) s of )?CPU time")
 
 
 class TimesError(Exception):
@@ -38,11 +40,25 @@ def solver_seconds(text, where="log"):
     return total
 
 
-def collect(folder):
-    """Solver seconds of every deck run, keyed by (fault or '', bench, run label).
+def command_seconds(text):
+    """CPU seconds that a command bench printed of itself, or None where it printed none."""
+    found = [match for match in COMMAND_CPU.finditer(text)]
+    if not found:
+        return None
+    return sum(float(match.group(2) or match.group(1)) for match in found)
 
-    A run log without the solver's line stops the count, since a run left out would make
-    the table look cheaper than it was. Command benches write no run.log and are not counted.
+
+def command_benches(config):
+    """Names of the configuration's benches that run a command instead of a deck."""
+    table = tomllib.loads(Path(config).read_text())
+    return {bench["name"] for bench in table.get("bench", []) if "command" in bench}
+
+
+def collect(folder, commands=()):
+    """Seconds of every run, keyed by (fault or '', bench, run label); None for an untimed command.
+
+    A deck's run log without the solver's line stops the count, since a run left out would make
+    the table look cheaper than it was. A command bench counts the CPU time it printed, if any.
     """
     folder = Path(folder)
     if not (folder / "spec").is_dir():
@@ -52,7 +68,11 @@ def collect(folder):
         relative = log.relative_to(folder).parts
         fault = relative[1] if relative[0] == "faults" else ""
         bench, label = relative[-3], relative[-2]
-        runs[(fault, bench, label)] = solver_seconds(log.read_text(errors="replace"), str(log))
+        text = log.read_text(errors="replace")
+        if bench in commands:
+            runs[(fault, bench, label)] = command_seconds(text)
+        else:
+            runs[(fault, bench, label)] = solver_seconds(text, str(log))
     if not runs:
         raise TimesError(f"{folder}: no deck run logs under spec/")
     return runs
@@ -61,8 +81,9 @@ def collect(folder):
 def table(runs):
     """Rows of bench, runs, summed minutes and the slowest run, largest first, then the faults.
 
-    ngspice times its analysis on the wall clock, so a run's figure is its CPU time only while it
-    has a core to itself, as under signoff run -j with one run a core.
+    ngspice times its analysis on the wall clock, so a deck's figure is its CPU time only while
+    it has a core to itself, as under signoff run -j with one run a core. A command bench that
+    printed no CPU time gets None in place of its minutes.
     """
     rows = []
     for fault in sorted({key[0] for key in runs}):
@@ -70,35 +91,46 @@ def table(runs):
         group = []
         for bench in benches:
             times = {key[2]: seconds for key, seconds in runs.items() if key[:2] == (fault, bench)}
+            if any(seconds is None for seconds in times.values()):
+                group.append((fault, bench, len(times), None, "", None))
+                continue
             slowest = max(times, key=times.get)
             group.append((fault, bench, len(times), sum(times.values()) / 60, slowest, times[slowest] / 60))
-        rows += sorted(group, key=lambda row: -row[3])
+        rows += sorted(group, key=lambda row: -(row[3] or 0))
     return rows
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder")
+    parser.add_argument("--config", help="the run's configuration (default signoff/NAME.toml)")
     parser.add_argument("--markdown", action="store_true")
     args = parser.parse_args()
+    config = args.config or f"signoff/{Path(args.folder).name}.toml"
     try:
-        rows = table(collect(args.folder))
-    except TimesError as error:
+        rows = table(collect(args.folder, command_benches(config)))
+    except (TimesError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"run_times: {error}")
 
-    rows_total = sum(row[3] for row in rows if not row[0])
-    faults_total = sum(row[3] for row in rows if row[0])
+    # Print each bench, then the totals
     if args.markdown:
-        print("| Fault | Bench | Runs | Solver time (min) | Slowest run | Its time (min) |")
+        print("| Fault | Bench | Runs | Time (min) | Slowest run | Its time (min) |")
         print("|---|---|---|---|---|---|")
     for fault, bench, count, minutes, slowest, slowest_minutes in rows:
-        if args.markdown:
-            print(f"| {fault or '(clean rows)'} | {bench} | {count} | {minutes:.1f} | {slowest} | {slowest_minutes:.1f} |")
+        where = fault or "(clean rows)"
+        if minutes is None:
+            text = "a command that printed no CPU time, not counted"
+            print(f"| {where} | {bench} | {count} | not timed | | |" if args.markdown else
+                  f"run_times: {fault or 'rows'} {bench}: {count} runs, {text}")
+        elif args.markdown:
+            print(f"| {where} | {bench} | {count} | {minutes:.1f} | {slowest} | {slowest_minutes:.1f} |")
         else:
             print(f"run_times: {fault or 'rows'} {bench}: {count} runs, {minutes:.1f} min, "
                   f"slowest {slowest} {slowest_minutes:.1f} min")
+    rows_total = sum(row[3] for row in rows if not row[0] and row[3] is not None)
+    faults_total = sum(row[3] for row in rows if row[0] and row[3] is not None)
     print(f"run_times: rows {rows_total:.1f} min, faults {faults_total:.1f} min, "
-          f"total {rows_total + faults_total:.1f} min of solver time")
+          f"total {rows_total + faults_total:.1f} min of timed runs")
 
 
 if __name__ == "__main__":

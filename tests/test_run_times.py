@@ -62,3 +62,27 @@ def test_a_folder_that_is_no_run_fails(tmp_path):
     print("a folder without spec/")
     with pytest.raises(run_times.TimesError):
         run_times.collect(tmp_path)
+
+
+def test_command_benches_count_the_cpu_they_print(tmp_path):
+    print("a flow line, a model line and a command that printed nothing")
+    flow = "flow_sequencer: the flow took 55.01 s of wall time and 63.5 s of CPU time\n"
+    assert run_times.command_seconds(flow) == 63.5
+    assert run_times.command_seconds("model: the simulations took 210.0 s of CPU time\n") == 210.0
+    assert run_times.command_seconds("sequencer_failures = 0\n") is None
+    for bench, text in (("flow", flow), ("sequencer", "failures = 0\n")):
+        path = tmp_path / "spec" / bench / "tt" / "run.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    write_log(tmp_path, ("spec", "macro", "tt"), 120)
+    rows = run_times.table(run_times.collect(tmp_path, {"flow", "sequencer"}))
+    assert rows[0][:4] == ("", "macro", 1, 2.0)
+    assert rows[1][:4] == ("", "flow", 1, 63.5 / 60)
+    assert rows[2] == ("", "sequencer", 1, None, "", None)
+
+
+def test_command_benches_come_from_the_configuration(tmp_path):
+    print("reading the command benches of a small configuration")
+    config = tmp_path / "small.toml"
+    config.write_text('[[bench]]\nname = "read"\ndeck = "r.sp"\n[[bench]]\nname = "flow"\ncommand = "make flow"\n')
+    assert run_times.command_benches(config) == {"flow"}
