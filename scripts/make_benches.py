@@ -600,6 +600,8 @@ def wake():
     lines = harness("Wake-up from the settled sleep state", program, ramp=False, flat=True)
     lines += ["", "* awake start", *awake_conditions()]
     lines += [".save v(biason) v(hoff) v(vdd_pin)", "", ".control",
+              "* Hold the tolerance at 1e-4, since at 1e-3 the step collapses where CLK restarts after 100 ms at ss",
+              "option reltol=1e-4",
               "* Bound the step through the sleep, since ngspice's smallest step is 1e-11 of the largest",
               f"tran {STEP_NS}n {end:.1f}n 0 {SETTLED_MAX_STEP_NS / 1e3:g}u",
               *early_stop_lines(end),
@@ -627,6 +629,8 @@ def wake_unpowered():
     lines += [".save v(biason) v(hoff) v(clamp) v(wle) v(vdd_pin)"]
     lines += [".save " + " ".join(cells[start:start + 16]) for start in range(0, len(cells), 16)]
     lines += ["", ".control",
+              "* Hold the tolerance at 1e-4, since at 1e-3 the step collapses in the wake at ss",
+              "option reltol=1e-4",
               f"tran {STEP_NS}n {end:.1f}n 0 {MAX_STEP_NS}n",
               *early_stop_lines(end),
               "meas tran vbench_level find v(vbench) at=5n",
