@@ -58,21 +58,25 @@ def collect(folder, commands=()):
     """Seconds of every run, keyed by (fault or '', bench, run label); None for an untimed command.
 
     A deck's run log without the solver's line stops the count, since a run left out would make
-    the table look cheaper than it was. A command bench counts the CPU time it printed, if any.
+    the table look cheaper than it was. A command bench (its log is command.log) counts the CPU
+    time that it printed, if any.
     """
     folder = Path(folder)
     if not (folder / "spec").is_dir():
         raise TimesError(f"{folder}: no spec folder, so not a sign-off run folder")
     runs = {}
-    for log in sorted(folder.rglob("spec/*/*/run.log")):
+    logs = sorted(folder.rglob("spec/*/*/run.log")) + sorted(folder.rglob("spec/*/*/command.log"))
+    for log in logs:
         relative = log.relative_to(folder).parts
         fault = relative[1] if relative[0] == "faults" else ""
         bench, label = relative[-3], relative[-2]
         text = log.read_text(errors="replace")
         if bench in commands:
             runs[(fault, bench, label)] = command_seconds(text)
-        else:
+        elif log.name == "run.log":
             runs[(fault, bench, label)] = solver_seconds(text, str(log))
+        else:
+            raise TimesError(f"{log}: a command's log for {bench}, which the configuration lists as a deck")
     if not runs:
         raise TimesError(f"{folder}: no deck run logs under spec/")
     return runs

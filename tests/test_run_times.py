@@ -71,7 +71,7 @@ def test_command_benches_count_the_cpu_they_print(tmp_path):
     assert run_times.command_seconds("model: the simulations took 210.0 s of CPU time\n") == 210.0
     assert run_times.command_seconds("sequencer_failures = 0\n") is None
     for bench, text in (("flow", flow), ("sequencer", "failures = 0\n")):
-        path = tmp_path / "spec" / bench / "tt" / "run.log"
+        path = tmp_path / "spec" / bench / "tt" / "command.log"
         path.parent.mkdir(parents=True)
         path.write_text(text)
     write_log(tmp_path, ("spec", "macro", "tt"), 120)
@@ -86,3 +86,12 @@ def test_command_benches_come_from_the_configuration(tmp_path):
     config = tmp_path / "small.toml"
     config.write_text('[[bench]]\nname = "read"\ndeck = "r.sp"\n[[bench]]\nname = "flow"\ncommand = "make flow"\n')
     assert run_times.command_benches(config) == {"flow"}
+
+
+def test_a_command_log_of_a_deck_bench_fails(tmp_path):
+    print("a command log under a bench that the configuration runs as a deck")
+    path = tmp_path / "spec" / "read" / "tt" / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text("took 3 s of CPU time\n")
+    with pytest.raises(run_times.TimesError, match="as a deck"):
+        run_times.collect(tmp_path, {"flow"})
