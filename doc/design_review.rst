@@ -172,7 +172,7 @@ The landed netlists and benches were read, and each case below was run at one co
 Review of the drawn slice, the corners, the model and the sleep plan
 --------------------------------------------------------------------
 
-The landed project was read, and single-corner runs, an extraction of two abutted slices and a testbench of the timed model were run. The plan for the sleep work and the drawn blocks was read against the landed project and its run times. The findings that the sleep work covers are below. DM1, DM5 to DM9 and IR1 to IR3 and IR5 are not built yet.
+The landed project was read, and single-corner runs, an extraction of two abutted slices and a testbench of the timed model were run. The plan for the sleep work and the drawn blocks was read against the landed project and its run times. The findings that the sleep work, the model's repairs and the sign-off's time cuts cover are below. DM1, IR2, IR3 and IR5 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -227,4 +227,9 @@ The landed project was read, and single-corner runs, an extraction of two abutte
      - A stretch row gates nothing, so once the sleep current met 1.5 uA a later change could raise it unseen, and a drawn header would no longer be moved by a fault that patches only its schematic.
      - minor
      - A gating row of the project's own at 1.5 uA at ff, 1.32 V, 125 C comes with the change that meets the stretch figure. The sleep work reached 1.52 uA, so that row is not added yet, and the stretch row prints the figure. The header's fault is re-planted on the changed switch, and is to be re-planted in the layout script with the drawn header.
-     - The fault header_minimum_length on sleep_current. Covered for the schematic header. The gating row waits for a design under 1.5 uA, and since a missed stretch row fails nothing, nothing stands in ``signoff/pending`` for it.
+     - The fault header_minimum_length on the own row sleep_current_hot, the specification's sleep point at ff, 1.32 V, 125 C in one run. Covered for the schematic header. The gating row waits for a design under 1.5 uA, and since a missed stretch row fails nothing, nothing stands in ``signoff/pending`` for it.
+   * - IR1
+     - The sign-off took 401.7 CPU-minutes and 62.1 minutes on 8 cores in the run of commit aa65512, and 593.7 CPU-minutes and 92.7 minutes with the sleep work's runs in the run of commit c17d53a. The whole-macro decks already used KLU, the slowest macro run took up to 55 minutes, and the planted faults added 11.8 minutes after the rows.
+     - serious
+     - The solver's tolerance is reltol 1e-3 instead of 1e-4 for every bench except the two wake benches, which stopped at ss at 1e-3 and keep 1e-4 in their control blocks. Every figure was compared before and after at every corner (``doc/signoff_time.md``), and none moved by more than 3% of its margin. The read latch and header faults are aimed at own rows that run once (read_access_typical at tt, sleep_current_hot at ff). Every deck prints ngspice's analysis time and the model bench its simulations' CPU time, and ``scripts/run_times.py`` sums them by bench at the end of CI. ``make macro`` prints its progress and a last line with its verdict.
+     - ``.ci/run``'s own log of each sign-off run, recorded in the README by bench. ``tests/test_run_times.py`` and ``tests/test_run_deck.py``. Covered.

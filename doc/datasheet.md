@@ -46,15 +46,15 @@ An output's own capacitance is that of the sequencer's gate that drives it, and 
 
 Every input except PD must be stable 0.4 ns before the rising edge of CLK, and PD 0.45 ns, with edges of about 0.1 ns at the pins. The setup bench writes and reads six words with WA, WD, WE, RA and RE changing exactly 0.4 ns and PD 0.45 ns before their capturing edges, and reads 96 of 96 bits right, with both READY samples, at every corner and at ss, 1.08 V, 125 C. Its sources change that long before the clock source's edge, and CLK and the inputs pass through kit buffers (sg13g2_buf_4 and sg13g2_buf_1) with 100 ps edges at their inputs.
 
-The input latches close from the first stage of the clock, so their hold time at the pins is negative at every corner, and every other bench changes the inputs at the clock source's edge. PD goes straight to a kit flip-flop (sg13g2_dfrbpq_1), and through one gate to three more. The setup and hold that the model bench finds by bisection on one input latch and on that flip-flop, each with the macro's clock and loads, are these (source: model, `make model-corners` at commit c17d53a (the design of this sign-off)):
+The input latches close from the first stage of the clock, so their hold time at the pins is negative at every corner, and every other bench changes the inputs at the clock source's edge. PD goes straight to a kit flip-flop (sg13g2_dfrbpq_1), and through one gate to three more. The setup and hold that the model bench finds by bisection on one input latch and on that flip-flop, each with the macro's clock and loads, are these (source: model, `make model-corners` on the design of commit 98f2d26):
 
 | Corner | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.23 | -0.10 | 0.10 | -0.08 |
+| tt, 1.2 V, 27 C | 0.23 | -0.11 | 0.10 | -0.08 |
 | ss, 1.08 V, -40 C | 0.33 | -0.14 | 0.17 | -0.14 |
-| ff, 1.32 V, 125 C | 0.19 | -0.08 | 0.07 | -0.05 |
-| sf, 1.08 V, -40 C | 0.28 | -0.10 | 0.14 | -0.09 |
-| fs, 1.08 V, 125 C | 0.29 | -0.14 | 0.13 | -0.11 |
+| ff, 1.32 V, 125 C | 0.20 | -0.09 | 0.08 | -0.05 |
+| sf, 1.08 V, -40 C | 0.29 | -0.11 | 0.14 | -0.09 |
+| fs, 1.08 V, 125 C | 0.30 | -0.15 | 0.13 | -0.11 |
 
 Every setup lies inside the setup asked above, and every hold is below zero, so an input may change at the edge itself, as it does in every bench. The flow constrains PD at its published setup, and OpenSTA on the routed sequencer meets 0.45 ns with 13 ps to spare at the kit's slow Liberty (1.08 V, 125 C), while 0.4 ns misses there by about 40 ps through the gates ahead of BIASON and CLAMP (`doc/flow.md`). Where PD or CLK reaches the macro with edges much slower than 0.1 ns, allow more.
 
@@ -143,7 +143,7 @@ The plot is the butterfly of the worst sample, sf sample 10 of that sign-off run
 
 Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 323 uW (3.2 pJ per cycle, 320 of 320 read bits correct) against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted, the clean-clone sign-off run of 2026-12-26 at commit c17d53a). It fell from 335 uW with the smaller routed sequencer.
 
-Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted, the clean-clone sign-off run of 2026-12-26 at commit c17d53a), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` at commit c17d53a (the design of this sign-off)):
+Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted, the clean-clone sign-off run of 2026-12-26 at commit c17d53a), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` on the design of commit 98f2d26):
 
 | Corner | Supply current (uA) | VSSA (mV) | VDDP (mV) | Model: array, header, sequencer (uA) | Model sum (uA) |
 |---|---|---|---|---|---|
@@ -210,17 +210,17 @@ It reports its sleep current while asleep. `doc/model.md` tells you how to compi
 
 Its parameters at each corner come from the model bench, which simulates blocks on their own with their real loads and never reads another bench's output. The read access is composed of three stages: CLK through the clock block, read decoder and wordline driver to RWL, RWL through the extracted column slice to the sense output, and the sense output through the read latch, the route and the clamp gate into the output load. A 0 read after a 1 is timed from CLK through the read latch clock instead, since RD falls as soon as the latch opens onto the precharged sense output. Input and PD setup and hold come from bisections on one input latch and on the sequencer's first flip-flop, READY and the clamp from the routed sequencer with its loads, and the sleep current from the array with its footer, the header and the sequencer, each settled 100 ms (`doc/model_blocks.md`). The bench widens the composed read window by a guard of 5% at both ends, so that the model's shortest CLK-to-RD is the composed one times 0.95 and its access the composed one times 1.05. It then runs the model in Icarus with these figures, measures its CLK-to-RD and compares it with the read bench on transistors at the same corner. It prints how far the model's window reaches beyond the read bench's at each end, as model_hold_margin_ns and model_access_margin_ns, and fails if either is below 0, so the model's RD is X wherever the transistors' may still move. The bisected setup and hold are kept in the model for information only. Its checks use the published windows, and it stops in elaboration if a corner's bisected figure lies outside them.
 
-The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` at commit c17d53a (the design of this sign-off), before the guard was added. Its read windows are therefore the composed ones without the guard, and `make model-corners` has not been run with the guard yet. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last two columns compare the model's access time with the whole read path on transistors in the same runs.
+The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` on the design of commit 98f2d26, with the guard and at the sign-off's tolerance. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last four columns compare the model's window with the whole read path on transistors in the same runs: the read bench's output hold and access, and how far the model's window reaches beyond each.
 
-| Corner | Shortest CLK to RD (ns) | Access (ns) | CLK to READY (ns) | CLK to RD clamped (ns) | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) | Sleep (uA) | Access on transistors (ns) | Model error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.56 | 1.06 | 0.24 | 0.94 | 0.23 | -0.10 | 0.10 | -0.08 | 0.00817 | 1.08 | 1.3 |
-| ss, 1.08 V, -40 C | 0.93 | 1.84 | 0.38 | 1.53 | 0.33 | -0.14 | 0.17 | -0.14 | 0.000381 | 1.87 | 1.7 |
-| ff, 1.32 V, 125 C | 0.40 | 0.74 | 0.17 | 0.65 | 0.19 | -0.08 | 0.07 | -0.05 | 1.52 | 0.75 | 1.2 |
-| sf, 1.08 V, -40 C | 0.72 | 1.40 | 0.29 | 1.14 | 0.28 | -0.10 | 0.14 | -0.09 | 0.00163 | 1.43 | 1.8 |
-| fs, 1.08 V, 125 C | 0.71 | 1.37 | 0.31 | 1.19 | 0.29 | -0.14 | 0.13 | -0.11 | 0.31 | 1.39 | 1.6 |
+| Corner | Shortest CLK to RD (ns) | Access (ns) | CLK to READY (ns) | CLK to RD clamped (ns) | Input setup (ns) | Input hold (ns) | PD setup (ns) | PD hold (ns) | Sleep (uA) | Hold and access on transistors (ns) | Margins at hold and access (ps) | Model error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.538 | 1.124 | 0.24 | 0.96 | 0.23 | -0.11 | 0.10 | -0.08 | 0.00817 | 0.557, 1.087 | 19, 37 | 3.4 |
+| ss, 1.08 V, -40 C | 0.888 | 1.937 | 0.39 | 1.55 | 0.33 | -0.14 | 0.17 | -0.14 | 0.000381 | 0.924, 1.878 | 36, 59 | 3.2 |
+| ff, 1.32 V, 125 C | 0.381 | 0.788 | 0.17 | 0.66 | 0.20 | -0.09 | 0.08 | -0.05 | 1.52 | 0.394, 0.763 | 13, 25 | 3.3 |
+| sf, 1.08 V, -40 C | 0.687 | 1.479 | 0.30 | 1.17 | 0.29 | -0.11 | 0.14 | -0.09 | 0.00163 | 0.717, 1.436 | 30, 43 | 3.0 |
+| fs, 1.08 V, 125 C | 0.681 | 1.439 | 0.32 | 1.19 | 0.30 | -0.15 | 0.13 | -0.11 | 0.31 | 0.703, 1.394 | 22, 45 | 3.3 |
 
-The composed access time agrees with the transistors within 1.8% at every corner. Without the guard the model's window was up to 13 ps late on the read bench's output hold and up to 28 ps early on its access, so it was narrower than the transistors'. The guard of 5% covers both, and by the table's figures it puts the model's access 3 to 4% above the transistors', against the specification's 15% at typical. One run of the model bench at tt with the guard (`signoff sim signoff/blerf8.toml model --corner tt`, on the design of this sign-off) gave a model window of 0.538 to 1.124 ns around the read bench's 0.557 to 1.087 ns, margins of 19 ps at the hold and 37 ps at the access, and a model error of 3.39%. The sign-off's own model bench, which runs at typical only, gave 1.26% in the clean-clone sign-off run of 2026-12-26 at commit c17d53a (model_read_agreement), before the guard. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
+Without the guard the model's window was up to 13 ps late on the read bench's output hold and up to 28 ps early on its access, so it was narrower than the transistors'. With the guard of 5% it encloses the read bench's window at every corner by at least 13 ps at the hold and 25 ps at the access, and the model's access lies 3.0 to 3.4% above the transistors', against the specification's 15% at typical. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
 
 Two records run on the model with the rules above outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
 
@@ -245,12 +245,12 @@ The sign-off applies each of these patches to a copy of the project and requires
 
 | Fault | Patch | Fails |
 |---|---|---|
-| The read latch's clocked input devices take each other's clock phase, so the latch passes the precharged sense output and the read data is lost | `tests/faults/read_latch_clock_swapped.patch` | read_access (read bench, which counts a wrong read as 99 ns). The model bench stops on it too, since its output stage finds no read. |
-| The header switch is drawn at the kit's minimum channel length instead of 0.5 um, so its off-state leakage at ff is about eight times larger | `tests/faults/header_minimum_length.patch` | sleep_current (3.44 uA at ff in the clean-clone run of commit c17d53a, against 3.0 uA) |
+| The read latch's clocked input devices take each other's clock phase, so the latch passes the precharged sense output and the read data is lost | `tests/faults/read_latch_clock_swapped.patch` | read_access_typical, the read bench once at tt, which counts a wrong read as 99 ns. The model bench stops on it too, since its output stage finds no read. |
+| The header switch is drawn at the kit's minimum channel length instead of 0.5 um, so its off-state leakage at ff is about eight times larger | `tests/faults/header_minimum_length.patch` | sleep_current_hot, the sleep bench once at ff, 1.32 V, 125 C, against 3.0 uA |
 | The layout leaves out the VSS via of the read stacks | `tests/faults/layout_read_source_via.patch` | LVS of the column slice |
 | The sequencer sets the RD clamp from the last PD sample alone | `tests/faults/sequencer_clamp_p1.patch` | sequencer_bench (Icarus) |
 
-In the clean-clone sign-off run of 2026-12-26 at commit c17d53a the read latch, header and layout faults failed their checks, the header's raising the sleep current at ff to 3.44 uA. The sequencer's fault did not count: its patched RTL has one gate fewer, the flow's die, sized then by a utilization of 15%, came out 0.4 um too narrow for the power grid's TopMetal2 straps, and the flow stopped. The die is now fixed at the size that the macro's netlist gave (`flow/config.mk`), so the macro's routed netlist is the same to the cell and its slacks are unchanged, while the patched copy routes and fails 12 of 1793 checks of the sequencer bench. After the fix, a run of the faults check alone on a fresh clone of commit 13da6e5 gave the faults' own figures before it was stopped, since it also reruns every clean row: the sequencer bench failed 12 checks under its fault, the header's fault gave 3.44 uA at ff and the read latch's 99 ns. Its verdict, and that of the whole sign-off after the fix, are not recorded here.
+Each fault is aimed at a row that runs once, so that the faults check reruns four runs in all. In the sign-off run of commit 22d4ba2 (`make signoff` in a fresh clone) every fault failed its check: the read latch's fault gave 99 ns at tt, the header's 3.44 uA at ff, the sequencer's 12 failed checks of 1793, and the layout fault failed LVS. The faults check of the macro took 174 s. The sequencer's patched RTL routes on the flow's fixed die (`flow/config.mk`, `doc/failures/flow_die_fault.md`).
 
 ## Layout
 
@@ -261,7 +261,7 @@ The column slice holds sixteen 8T cells in mirrored pairs of rows that share the
 ## Differences from the plan
 
 - The PMOS n-wells of the input latches, clock, decoders, wordline drivers and read latches are tied to the periphery rail rather than to VDD, because these blocks have no VDD pin. They therefore get no reverse body bias while asleep. The header, which is tied to VDD, still sets the periphery's sleep current.
-- The routed sequencer and its 16 clamp gates draw 0.90 uA at ff, 1.32 V, 125 C (model bench, commit c17d53a (the design of this sign-off)), against 0.75 uA in the plan's budget. The clamp gates are sg13g2_nor2b_1 cells rather than AND cells, since RD = RDL and not CLAMP is exactly that cell and it leaks a quarter of an sg13g2_and2_2 asleep.
+- The routed sequencer and its 16 clamp gates draw 0.90 uA at ff, 1.32 V, 125 C (model bench, `make model-corners` on the design of commit 98f2d26), against 0.75 uA in the plan's budget. The clamp gates are sg13g2_nor2b_1 cells rather than AND cells, since RD = RDL and not CLAMP is exactly that cell and it leaks a quarter of an sg13g2_and2_2 asleep.
 - Two footer diodes in series set VSSA near 0.53 V at ff and 0.57 V at sf asleep, above the plan's 0.2 to 0.45 V, to cut the array's leakage. The cells keep at least 0.5 V and a retention margin above 130 mV.
 - PD's setup is 0.45 ns rather than the 0.4 ns of the other inputs, because the gates ahead of two of the sequencer's flip-flops miss 0.4 ns by about 40 ps at the kit's slow Liberty.
 - Supply power rose from 212 uW to about 325 uW once the top netlist carried an estimated wire load on every net (0.2 fF/um) and the power bench wrote every word before its window, and to 335 uW with the routed sequencer's clock tree and buffers. Without them it is 323 uW.
