@@ -162,6 +162,7 @@ module blerf8 #(
     realtime power_down_changed = -1.0e9;
 
     // Copy each input once at time 0 as well, since a value set by an initialiser makes no event
+    // The XOR with 0 turns a Z into X, so a floating input is never stored or returned as Z.
     always begin
         write_address <= #(INPUT_DELAY) WA ^ 4'h0;
         @(WA);

@@ -2,7 +2,7 @@
 
 blerf8 is a 16-word by 16-bit register file with one write port and one read port, for IHP SG13G2 with sg13_lv devices. Its array is made of decoupled-read 8T cells: a read only turns on a two-transistor stack below the storage node, so it never disturbs the stored bit, and a write and a read of different words complete in the same cycle. A power-down mode keeps the data at a raised array source while the periphery is cut from the supply, and the macro wakes in two clock cycles.
 
-Every figure below names the run that made it and its source. "Extracted" means a transistor-level simulation in which the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads and the sequencer as its routed netlist of kit cells. "Schematic" means the SPICE netlists alone. "Model" means the timed SystemVerilog model, or the block simulations that give it its figures. Unless a figure says otherwise, it comes from the clean-clone sign-off run of 2026-12-26 at commit c17d53a (`.ci/run`, which calls `make test`), and it is extracted. That run passed every row of the specification and the project's own rows, and the design has not changed since, apart from a fixed die in the sequencer's flow that gives the same routed netlist.
+Every figure below names the run that made it and its source. "Extracted" means a transistor-level simulation in which the drawn column slice, extracted with its wiring capacitance, stands in for every column, with the rest of the macro as SPICE netlists with estimated wire loads and the sequencer as its routed netlist of kit cells. "Schematic" means the SPICE netlists alone. "Model" means the timed SystemVerilog model, or the block simulations that give it its figures. Unless a figure says otherwise, it comes from the clean-clone sign-off run of 2026-12-26 at commit 69b19fd (`.ci/run`), and it is extracted. That run gave `SIGNOFF PASS` on both configurations, with every row of the specification and the project's own rows met and every planted fault caught. It ran every bench except the two wake benches at the solver tolerance reltol 1e-3, where the run of commit c17d53a, on the same design, ran at 1e-4. `doc/signoff_time.md` compares every figure of the two runs, and none moved by more than 3% of its margin.
 
 ## Operating conditions
 
@@ -62,24 +62,24 @@ Read access is the time from CLK at 50% to RD valid at 50%, the slower of RD ris
 
 | Corner | Access (ns) | RD rising (ns) | RD falling (ns) | Output hold (ns) | Dip (ns) | CLK to RWL at 90% (ns) |
 |---|---|---|---|---|---|---|
-| tt, 1.2 V, -40 C | 1.07 | 1.07 | 0.60 | 0.55 | 0.70 | 0.34 |
-| tt, 1.2 V, 125 C | 1.11 | 1.11 | 0.63 | 0.57 | 0.74 | 0.36 |
-| ss, 1.08 V, -40 C | 1.87 | 1.87 | 1.01 | 0.92 | 1.25 | 0.56 |
+| tt, 1.2 V, -40 C | 1.08 | 1.08 | 0.61 | 0.55 | 0.71 | 0.35 |
+| tt, 1.2 V, 125 C | 1.11 | 1.11 | 0.64 | 0.57 | 0.74 | 0.37 |
+| ss, 1.08 V, -40 C | 1.88 | 1.88 | 1.01 | 0.92 | 1.25 | 0.56 |
 | ss, 1.08 V, 125 C | 1.80 | 1.80 | 1.00 | 0.91 | 1.20 | 0.56 |
-| ff, 1.32 V, -40 C | 0.69 | 0.69 | 0.39 | 0.36 | 0.44 | 0.23 |
-| ff, 1.32 V, 125 C | 0.75 | 0.75 | 0.43 | 0.39 | 0.49 | 0.26 |
-| sf, 1.08 V, -40 C | 1.43 | 1.43 | 0.79 | 0.71 | 0.91 | 0.43 |
-| sf, 1.08 V, 125 C | 1.36 | 1.36 | 0.78 | 0.70 | 0.88 | 0.43 |
-| fs, 1.08 V, -40 C | 1.41 | 1.41 | 0.77 | 0.71 | 0.94 | 0.45 |
-| fs, 1.08 V, 125 C | 1.39 | 1.39 | 0.77 | 0.70 | 0.94 | 0.46 |
+| ff, 1.32 V, -40 C | 0.70 | 0.70 | 0.40 | 0.36 | 0.45 | 0.24 |
+| ff, 1.32 V, 125 C | 0.76 | 0.76 | 0.44 | 0.39 | 0.50 | 0.27 |
+| sf, 1.08 V, -40 C | 1.44 | 1.44 | 0.79 | 0.72 | 0.91 | 0.44 |
+| sf, 1.08 V, 125 C | 1.37 | 1.37 | 0.78 | 0.70 | 0.88 | 0.44 |
+| fs, 1.08 V, -40 C | 1.42 | 1.42 | 0.77 | 0.71 | 0.95 | 0.46 |
+| fs, 1.08 V, 125 C | 1.39 | 1.39 | 0.77 | 0.70 | 0.95 | 0.46 |
 
-The access time is at most 1.87 ns against the specification's limit of 4.0 ns (stretch 3.0 ns). It grew by about 0.13 ns at ss with the sg13g2_nor2b_1 clamp gate, whose output rises through two PMOS in series. On the drawn slice alone, with the read bench at ss, 1.08 V, the column's own sign-off gives 1.87 ns at -40 C and 1.79 ns at 125 C (extracted).
+The access time is at most 1.88 ns against the specification's limit of 4.0 ns (stretch 3.0 ns). It grew by about 0.13 ns at ss with the sg13g2_nor2b_1 clamp gate, whose output rises through two PMOS in series. On the drawn slice alone, with the read bench at ss, 1.08 V, the column's own sign-off gives 1.87 ns at -40 C and 1.79 ns at 125 C (extracted).
 
 ![Read of row 3 at ss, 1.08 V, -40 C](plots/read_ss.png)
 
-The plot shows the read bench's run at ss, 1.08 V, -40 C in that sign-off run (extracted): RWL and the read latch clock rise about 0.5 ns after CLK, RD b falls as soon as the latch opens onto the precharged sense output, and RD a rises when the bitline has discharged, 1.87 ns after CLK. It is drawn by `scripts/plot_figures.py` (`make plots`) from the waveforms that the read bench writes.
+The plot shows the read bench's run at ss, 1.08 V, -40 C in that sign-off run (extracted): RWL and the read latch clock rise about 0.5 ns after CLK, RD b falls as soon as the latch opens onto the precharged sense output, and RD a rises when the bitline has discharged, 1.88 ns after CLK. It is drawn by `scripts/plot_figures.py` (`make plots`) from the waveforms that the read bench writes.
 
-Write: the stored node crosses its complement at most 0.20 ns (ss) after the write wordline reaches 50%, worst of 30 mismatch samples at each corner (write bench, extracted, the clean-clone sign-off run of 2026-12-26 at commit c17d53a), against the limit of 2.0 ns. The wordline is high for the 5 ns high phase, and the longer cell pull-ups make the flip faster than before at sf (0.15 ns).
+Write: the stored node crosses its complement at most 0.20 ns (ss) after the write wordline reaches 50%, worst of 30 mismatch samples at each corner (write bench, extracted, the clean-clone sign-off run of 2026-12-26 at commit 69b19fd), against the limit of 2.0 ns. The wordline is high for the 5 ns high phase, and the longer cell pull-ups make the flip faster than before at sf (0.15 ns).
 
 ## Power-down and wake-up
 
@@ -95,7 +95,7 @@ The sequencer samples PD at each rising edge. Every output is a flip-flop whose 
 
 With PD first seen high at edge n, READY falls at n, the wordlines are clamped at the fall of n, RD is clamped at n+1, the header turns off at the fall of n+1, and the footer's bypass opens at n+2, so the array's source floats up to the footer diode's voltage. With PD first seen low at edge m, the bypass closes at m, the header turns on at the fall of m, READY rises and the clamp releases at m+1, and the wordlines are enabled at the fall of m+1. The first access is accepted at m+2. If PD rises again at m+1, the entry wins and the clamp stays on.
 
-Two wake benches give the figures below, each at every corner (extracted, the clean-clone sign-off run of 2026-12-26 at commit c17d53a).
+Two wake benches give the figures below, each at every corner (extracted, the clean-clone sign-off run of 2026-12-26 at commit 69b19fd).
 
 The settled wake bench starts the macro awake with a checkerboard stored, writes a word, reads on the entry edge, lets the sequencer enter sleep and stops CLK for 100 ms. It then restarts CLK, lowers PD just after edge m-1, issues a write at m+1 (which must be ignored) and reads three different words in turn. Its figures come from the state that the transient reaches after 100 ms asleep. VSSA and VDDP are given at a tenth of the sleep and at its end, so that you can see how far they have settled. At ss and sf, -40 C, the periphery leaks so little that VDDP is still falling after 100 ms.
 
@@ -125,7 +125,7 @@ In both benches the first read after READY returns the word written before the s
 
 The plot shows the settled wake bench's run at tt in that sign-off run (extracted), from PD falling after 100 ms asleep. The bypass closes at the next edge and VSSA returns to VSS within 0.6 ns, the header turns on at the falling edge after it and VDDP is back within 6 ns, READY rises 20.26 ns after PD falls, and RD[3] carries the reads of the three words after it. RD changes once before the first read, because the read latches lost their contents asleep.
 
-The hold margin of the cells at the sleep rail, with the source bias applied, is at least 137 mV, at sf (worst of 30 mismatch samples at each corner, retention bench, the clean-clone sign-off run of 2026-12-26 at commit c17d53a), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA. The source of these figures is the schematic cell halves at the extracted array's VSSA. The two footer diodes in series raise VSSA to 0.35 to 0.62 V over the corners, which cut the array's leakage at ff and took the margin down from the 281 mV that one diode left.
+The hold margin of the cells at the sleep rail, with the source bias applied, is at least 137 mV, at sf (worst of 30 mismatch samples at each corner, retention bench, the clean-clone sign-off run of 2026-12-26 at commit 69b19fd), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA. The source of these figures is the schematic cell halves at the extracted array's VSSA. The two footer diodes in series raise VSSA to 0.35 to 0.62 V over the corners, which cut the array's leakage at ff and took the margin down from the 281 mV that one diode left.
 
 | Corner | Smallest margin (mV) | VSSA over the samples (mV) |
 |---|---|---|
@@ -141,9 +141,9 @@ The plot is the butterfly of the worst sample, sf sample 10 of that sign-off run
 
 ## Power
 
-Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 323 uW (3.2 pJ per cycle, 320 of 320 read bits correct) against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted, the clean-clone sign-off run of 2026-12-26 at commit c17d53a). It fell from 335 uW with the smaller routed sequencer.
+Supply power at tt, 1.2 V, 27 C with one read and one write of random data to different words in every 10 ns cycle is 321 uW (3.2 pJ per cycle, 320 of 320 read bits correct) against the limit of 400 uW (power bench, averaged over 20 whole cycles after every word has been written, extracted, the clean-clone sign-off run of 2026-12-26 at commit 69b19fd). It fell from 335 uW with the smaller routed sequencer, and reads 2 uW lower at the sign-off's looser solver tolerance than the 323 uW of the run of commit c17d53a (`doc/signoff_time.md`).
 
-Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted, the clean-clone sign-off run of 2026-12-26 at commit c17d53a), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` on the design of commit 98f2d26):
+Sleep current of the whole macro with CLK stopped, after 100 ms asleep (sleep bench, extracted, the clean-clone sign-off run of 2026-12-26 at commit 69b19fd), and the sum of the model bench's three block figures at the same corner (source: model, `make model-corners` on the design of commit 98f2d26):
 
 | Corner | Supply current (uA) | VSSA (mV) | VDDP (mV) | Model: array, header, sequencer (uA) | Model sum (uA) |
 |---|---|---|---|---|---|
@@ -220,13 +220,13 @@ The table is the committed corner file (`model/blerf8_corners.svh`), made by `ma
 | sf, 1.08 V, -40 C | 0.687 | 1.479 | 0.30 | 1.17 | 0.29 | -0.11 | 0.14 | -0.09 | 0.00163 | 0.717, 1.436 | 30, 43 | 3.0 |
 | fs, 1.08 V, 125 C | 0.681 | 1.439 | 0.32 | 1.19 | 0.30 | -0.15 | 0.13 | -0.11 | 0.31 | 0.703, 1.394 | 22, 45 | 3.3 |
 
-Without the guard the model's window was up to 13 ps late on the read bench's output hold and up to 28 ps early on its access, so it was narrower than the transistors'. With the guard of 5% it encloses the read bench's window at every corner by at least 13 ps at the hold and 25 ps at the access, and the model's access lies 3.0 to 3.4% above the transistors', against the specification's 15% at typical. The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
+Without the guard the model's window was up to 13 ps late on the read bench's output hold and up to 28 ps early on its access, so it was narrower than the transistors'. With the guard of 5% it encloses the read bench's window at every corner by at least 13 ps at the hold and 25 ps at the access, and the model's access lies 3.0 to 3.4% above the transistors', against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave 3.39% in the clean-clone sign-off run of 2026-12-26 at commit 69b19fd (model_read_agreement). The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
 
 Two records run on the model with the rules above outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
 
 ## Sequencer place and route
 
-The sequencer and its 16 RD clamp gates are taken through the stock OpenROAD flow for ihp-sg13g2 by `scripts/flow_sequencer.sh`, with a 100 MHz clock, 5% derates and repair at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. PD is constrained at its published setup of 0.45 ns. In the clean-clone sign-off run of 2026-12-26 at commit c17d53a the worst slack, of setup and hold, is 0.013 ns at the slow corner (setup, PD to BIASON) and 0.030 ns at the fast one (hold, PD to the first flip-flop), and the router left no violation. The routed block holds 32 cells on a die of 96.2 um square, each of which leaks while the macro sleeps:
+The sequencer and its 16 RD clamp gates are taken through the stock OpenROAD flow for ihp-sg13g2 by `scripts/flow_sequencer.sh`, with a 100 MHz clock, 5% derates and repair at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. PD is constrained at its published setup of 0.45 ns. In the clean-clone sign-off run of 2026-12-26 at commit 69b19fd the worst slack, of setup and hold, is 0.013 ns at the slow corner (setup, PD to BIASON) and 0.030 ns at the fast one (hold, PD to the first flip-flop), and the router left no violation. The routed block holds 32 cells on a die of 96.2 um square, each of which leaks while the macro sleeps:
 
 | Routed cells | Count |
 |---|---|
