@@ -120,7 +120,7 @@ Each bench run is one ngspice thread, and `signoff run -j 8` gives every run a c
 | write | write_time | 150 | 6.9 | 0.1 |
 | model | model_read_agreement | 1 | 2.4 | 2.4 (tt) |
 | flow | flow_slack_slow, flow_slack_fast, flow_violations | 1 | 0.8 | 0.8 |
-| sequencer | sequencer_bench, sequencer_reset | 1 | not timed (Icarus, a few seconds) | |
+| sequencer | sequencer_bench, sequencer_reset | 1 | not timed (Icarus, which prints no CPU time) | |
 | Planted faults | header on sleep_current_hot, read latch on read_access_typical, sequencer on sequencer_bench | 3 | 3.5 | 2.2 (header, ff) |
 
 The benches add up to 242.7 CPU-minutes, and the rest of the sign-off's 259.6, about 17 minutes, is its own extraction, netlisting and copies of the project for the faults. The slowest run, the macro bench at ss, takes 18.8 minutes, and the wall time of 35.9 minutes is set by the order in which the sign-off starts the runs, the rows of the specification first. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run of its bench: the macro bench's 115 minutes, the power bench's 60, the address bench's 50 and the default 30 for the rest.
