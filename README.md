@@ -57,9 +57,9 @@ The figures come from the clean-clone sign-off run of 2026-12-26 at commit 69b19
 | setup_function_hot, setup_ready_hot (own rows) | 96 bits, 2 samples | 96 and 2 | ss, 1.08 V, 125 C | extracted | met |
 | Planted faults (two circuit, one layout, one logic) | each fails its check | 4 of 4 | | | met |
 
-The sleep current at ff, 1.32 V, 125 C came down from 2.73 uA to 1.52 uA through cuts in the sequencer, the cell pull-ups, the header and the footer, and misses the stretch figure of 1.5 uA by 0.02 uA. A fourth attempt reached 1.48 uA with a narrower header, which let a write that must be ignored through at fs, and was taken back. The seven kit flip-flops of the sequencer now draw 0.6 uA of it, and the header's width is held up by its droop target and by the wake. The split by device group, the attempts and this analysis are in the datasheet's power section (`doc/datasheet.md`) and in `doc/failures/sleep_stretch_attempts.md`.
+The sleep current at ff, 1.32 V, 125 C came down from 2.73 uA (clean-clone run of commit aaac702) to 1.52 uA (clean-clone run of commit 69b19fd) through cuts in the sequencer, the cell pull-ups, the header and the footer, and misses the stretch figure of 1.5 uA by 0.02 uA. A fourth attempt reached 1.48 uA with a narrower header (`signoff sim` on the working tree, recorded in the datasheet), which let a write that must be ignored through at fs, and was taken back. The seven kit flip-flops of the sequencer draw 0.6 uA of it (`make sleep-split CORNER=ff` on the design of commit c17d53a, which is the design signed off here), and the header's width is held up by its droop target and by the wake. The split by device group, the attempts and this analysis are in the datasheet's power section (`doc/datasheet.md`) and in `doc/failures/sleep_stretch_attempts.md`.
 
-The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is clean in DRC (`signoff/blerf8_column.toml`, `SIGNOFF PASS`).
+The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is clean in DRC (`signoff/blerf8_column.toml`, `SIGNOFF PASS` in the clean-clone run of commit 69b19fd).
 
 ![Column slice](doc/plots/column_layout.png)
 
