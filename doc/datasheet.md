@@ -250,7 +250,7 @@ The sign-off applies each of these patches to a copy of the project and requires
 | The layout leaves out the VSS via of the read stacks | `tests/faults/layout_read_source_via.patch` | LVS of the column slice |
 | The sequencer sets the RD clamp from the last PD sample alone | `tests/faults/sequencer_clamp_p1.patch` | sequencer_bench (Icarus) |
 
-Each fault is aimed at a row that runs once, so that the faults check reruns four runs in all. In the sign-off run of commit 22d4ba2 (`make signoff` in a fresh clone) every fault failed its check: the read latch's fault gave 99 ns at tt, the header's 3.44 uA at ff, the sequencer's 12 failed checks of 1793, and the layout fault failed LVS. The faults check of the macro took 174 s. The sequencer's patched RTL routes on the flow's fixed die (`flow/config.mk`, `doc/failures/flow_die_fault.md`).
+Each fault is aimed at a row that runs once, so that the faults check reruns four runs in all. In the clean-clone sign-off run of 2026-12-26 at commit 69b19fd every fault failed its check: the read latch's fault gave 99 ns at tt, the header's 3.44 uA at ff, the sequencer's 12 failed checks of 1793, and the layout fault failed LVS. The faults check of the macro took 142 s. The sequencer's patched RTL routes on the flow's fixed die (`flow/config.mk`, `doc/failures/flow_die_fault.md`).
 
 ## Layout
 
