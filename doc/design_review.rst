@@ -233,3 +233,8 @@ The landed project was read, and single-corner runs, an extraction of two abutte
      - serious
      - The solver's tolerance is reltol 1e-3 instead of 1e-4 for every bench except the two wake benches, which stopped at ss at 1e-3 and keep 1e-4 in their control blocks. Every figure was compared before and after at every corner (``doc/signoff_time.md``), and none moved by more than 3% of its margin. The read latch and header faults are aimed at own rows that run once (read_access_typical at tt, sleep_current_hot at ff). Every deck prints ngspice's analysis time and the model bench its simulations' CPU time, and ``scripts/run_times.py`` sums them by bench at the end of CI. ``make macro`` prints its progress and a last line with its verdict.
      - ``.ci/run``'s own log of each sign-off run, recorded in the README by bench. ``tests/test_run_times.py`` and ``tests/test_run_deck.py``. Covered.
+   * - DM10
+     - The documents called the model never cleaner than the macro and the asleep hold margin at least 137 mV, more than their benches show.
+     - minor
+     - Datasheet, model notes and README narrowed to what benches show.
+     - Documents only; no test.

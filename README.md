@@ -44,7 +44,7 @@ The figures come from the clean-clone sign-off run of 2026-12-26 at commit 69b19
 | wake_first_read | 16 bits | 16 bits | every corner | extracted | met |
 | sleep_current | at most 3.0 uA | 1.52 uA | ff | extracted | met at every corner (stretch 1.5 uA missed after four attempts, see below) |
 | supply_power | at most 400 uW | 321 uW | tt | extracted | met |
-| model_read_agreement | at most 15% | 3.39% | tt | model against extracted | met (3.0 to 3.4% over the five corners in `make model-corners`, with the model's RD window widened by 5% to enclose the transistors') |
+| model_read_agreement | at most 15% | 3.39% | tt | model against extracted | met (3.0 to 3.4% over the five corners in `make model-corners`, with the model's RD window widened by 5% to enclose the read bench's) |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | RTL and routed netlist in Icarus | logic | met |
 | flow_slack_slow, flow_slack_fast | slack at least 0 | 0.013 ns, 0.030 ns | slow and fast Liberty, PD at its 0.45 ns setup | routed sequencer | met |
 | flow_violations | 0 | 0 | | routed sequencer | met |

@@ -58,7 +58,7 @@ The input latches close from the first stage of the clock, so their hold time at
 
 Every setup lies inside the setup asked above, and every hold is below zero, so an input may change at the edge itself, as it does in every bench. The flow constrains PD at its published setup, and OpenSTA on the routed sequencer meets 0.45 ns with 13 ps to spare at the kit's slow Liberty (1.08 V, 125 C), while 0.4 ns misses there by about 40 ps through the gates ahead of BIASON and CLAMP (`doc/flow.md`). Where PD or CLK reaches the macro with edges much slower than 0.1 ns, allow more.
 
-Read access is the time from CLK at 50% to RD valid at 50%, the slower of RD rising and RD falling. The output hold is the shortest time from CLK to RD leaving its old level (90% falling or 10% rising) over every read. RD can change twice in a read: the read latch opens while the sense output still shows the precharged bitline, so a read of a 1 after a 1 dips towards 0 for the time given as the dip. Treat RD as unknown from the output hold to the access time. The read bench reads each word with the other 15 cells of its column holding the opposite value, on the extracted slice with 14 further columns as loads on the read wordline, and checks RD again at the next rising edge.
+Read access is the time from CLK at 50% to RD valid at 50%, the slower of RD rising and RD falling. The output hold is the shortest time from CLK to RD leaving its old level (90% falling or 10% rising) over every read. RD can change twice in a read: the read latch opens while the sense output still shows the precharged bitline, so a read of a 1 after a 1 dips towards 0 for the time given as the dip. Treat RD as unknown from the output hold to the access time. The read bench reads each word with the other 15 cells of its column holding the opposite value, on the extracted slice with 14 further columns as estimated gate and wire loads on the read wordline, and checks RD again at the next rising edge. The table was made with each RD driving 20 fF and one sg13g2_inv_1 input, and with VDD fed through 2 ohm with 20 pF on it.
 
 | Corner | Access (ns) | RD rising (ns) | RD falling (ns) | Output hold (ns) | Dip (ns) | CLK to RWL at 90% (ns) |
 |---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ In both benches the first read after READY returns the word written before the s
 
 The plot shows the settled wake bench's run at tt in that sign-off run (extracted), from PD falling after 100 ms asleep. The bypass closes at the next edge and VSSA returns to VSS within 0.6 ns, the header turns on at the falling edge after it and VDDP is back within 6 ns, READY rises 20.26 ns after PD falls, and RD[3] carries the reads of the three words after it. RD changes once before the first read, because the read latches lost their contents asleep.
 
-The hold margin of the cells at the sleep rail, with the source bias applied, is at least 137 mV, at sf (worst of 30 mismatch samples at each corner, retention bench, the clean-clone sign-off run of 2026-12-26 at commit 69b19fd), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps two schematic cell halves, each with its own mismatch draw, at that VSSA. The source of these figures is the schematic cell halves at the extracted array's VSSA. The two footer diodes in series raise VSSA to 0.35 to 0.62 V over the corners, which cut the array's leakage at ff and took the margin down from the 281 mV that one diode left.
+The hold margin of the cells at the sleep rail, with the source bias applied, is 137 mV at sf in the worst of 30 mismatch samples (retention bench, 30 samples at each corner, the clean-clone sign-off run of 2026-12-26 at commit 69b19fd), against the limit of 60 mV. Each sample settles the extracted array for 100 ms with the bypass open and sweeps one draw of the two schematic cell halves, each half with its own mismatch, at that array's own VSSA. The cells of one array share its VSSA, so the weakest cell of an array with a high VSSA has less margin than this figure. The two footer diodes in series raise VSSA to 0.35 to 0.62 V over the corners, which cut the array's leakage at ff and took the margin down from the 281 mV that one diode left.
 
 | Corner | Smallest margin (mV) | VSSA over the samples (mV) |
 |---|---|---|
@@ -193,7 +193,7 @@ The sleep bench also runs at ff, 1.32 V, -40 C in every sign-off, as a printed r
 
 ## Timed model
 
-`model/blerf8.sv` is a timed SystemVerilog model of the macro for chip simulations, with the same pins. It stores the 16 words and follows the sequencer's equations, and drives RD unknown from the shortest to the longest CLK-to-RD delay of every read. It is never cleaner than the macro, so it drives X wherever the macro gives no defined result.
+`model/blerf8.sv` is a timed SystemVerilog model of the macro for chip simulations, with the same pins. It stores the 16 words and follows the sequencer's equations. It drives RD unknown between the shortest and the longest CLK-to-RD delay of its block simulations, and drives X wherever the access rules leave the macro's result undefined. Its read window encloses the read bench's, with RD loaded with 20 fF and one sg13g2_inv_1 input. In the whole macro, RD settles after RD_MAX_NS, the model's access, at every corner, and later still with a heavier load on RD, so RD_MAX_NS is not a bound on the macro's access. No bench of the project times RD in the whole macro: the macro bench checks the words read, not when they arrive.
 
 | Case | Model |
 |---|---|
@@ -208,7 +208,7 @@ The sleep bench also runs at ff, 1.32 V, -40 C in every sign-off, as a printed r
 
 It reports its sleep current while asleep. `doc/model.md` tells you how to compile it and what it checks.
 
-Its parameters at each corner come from the model bench, which simulates blocks on their own with their real loads and never reads another bench's output. The read access is composed of three stages: CLK through the clock block, read decoder and wordline driver to RWL, RWL through the extracted column slice to the sense output, and the sense output through the read latch, the route and the clamp gate into the output load. A 0 read after a 1 is timed from CLK through the read latch clock instead, since RD falls as soon as the latch opens onto the precharged sense output. Input and PD setup and hold come from bisections on one input latch and on the sequencer's first flip-flop, READY and the clamp from the routed sequencer with its loads, and the sleep current from the array with its footer, the header and the sequencer, each settled 100 ms (`doc/model_blocks.md`). The bench widens the composed read window by a guard of 5% at both ends, so that the model's shortest CLK-to-RD is the composed one times 0.95 and its access the composed one times 1.05. It then runs the model in Icarus with these figures, measures its CLK-to-RD and compares it with the read bench on transistors at the same corner. It prints how far the model's window reaches beyond the read bench's at each end, as model_hold_margin_ns and model_access_margin_ns, and fails if either is below 0, so the model's RD is X wherever the transistors' may still move. The bisected setup and hold are kept in the model for information only. Its checks use the published windows, and it stops in elaboration if a corner's bisected figure lies outside them.
+Its parameters at each corner come from the model bench, which simulates blocks on their own with their real loads and never reads another bench's output. The read access is composed of three stages: CLK through the clock block, read decoder and wordline driver to RWL, RWL through the extracted column slice to the sense output, and the sense output through the read latch, the route and the clamp gate into the output load. A 0 read after a 1 is timed from CLK through the read latch clock instead, since RD falls as soon as the latch opens onto the precharged sense output. Input and PD setup and hold come from bisections on one input latch and on the sequencer's first flip-flop, READY and the clamp from the routed sequencer with its loads, and the sleep current from the array with its footer, the header and the sequencer, each settled 100 ms (`doc/model_blocks.md`). The bench widens the composed read window by a guard of 5% at both ends, so that the model's shortest CLK-to-RD is the composed one times 0.95 and its access the composed one times 1.05. It then runs the model in Icarus with these figures, measures its CLK-to-RD and compares it with the read bench on transistors at the same corner. It prints how far the model's window reaches beyond the read bench's at each end, as model_hold_margin_ns and model_access_margin_ns, and fails if either is below 0, so the model's RD is X wherever the read bench's may still move. The bisected setup and hold are kept in the model for information only. Its checks use the published windows, and it stops in elaboration if a corner's bisected figure lies outside them.
 
 The table is the committed corner file (`model/blerf8_corners.svh`), made by `make model-corners` on the design of commit 98f2d26, with the guard and at the sign-off's tolerance. Every figure in it is from the model bench's block simulations (source: model, with the extracted slice in the column stage and the routed sequencer). The last four columns compare the model's window with the whole read path on transistors in the same runs: the read bench's output hold and access, and how far the model's window reaches beyond each.
 
@@ -220,7 +220,7 @@ The table is the committed corner file (`model/blerf8_corners.svh`), made by `ma
 | sf, 1.08 V, -40 C | 0.687 | 1.479 | 0.30 | 1.17 | 0.29 | -0.11 | 0.14 | -0.09 | 0.00163 | 0.717, 1.436 | 30, 43 | 3.0 |
 | fs, 1.08 V, 125 C | 0.681 | 1.439 | 0.32 | 1.19 | 0.30 | -0.15 | 0.13 | -0.11 | 0.31 | 0.703, 1.394 | 22, 45 | 3.3 |
 
-Without the guard the model's window was up to 13 ps late on the read bench's output hold and up to 28 ps early on its access, so it was narrower than the transistors'. With the guard of 5% it encloses the read bench's window at every corner by at least 13 ps at the hold and 25 ps at the access, and the model's access lies 3.0 to 3.4% above the transistors', against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave 3.39% in the clean-clone sign-off run of 2026-12-26 at commit 69b19fd (model_read_agreement). The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
+Without the guard the model's window was up to 13 ps late on the read bench's output hold and up to 28 ps early on its access, so it was narrower than the read bench's. With the guard of 5% it encloses the read bench's window at every corner by at least 13 ps at the hold and 25 ps at the access, and the model's access lies 3.0 to 3.4% above the read bench's, against the specification's 15% at typical. The sign-off's own model bench, which runs at typical only, gave 3.39% in the clean-clone sign-off run of 2026-12-26 at commit 69b19fd (model_read_agreement). The model's PD setup and hold are the flip-flop's own, found by bisection, and lie well inside the published 0.45 ns, which the flow checks at the slow Liberty.
 
 Two records run on the model with the rules above outside CI, `make model-random` with seeds 1 and 2, each 200000 cycles of random reads, writes and PD pulses against a reference array, found no mismatch (`doc/model.md`).
 
@@ -262,6 +262,6 @@ The column slice holds sixteen 8T cells in mirrored pairs of rows that share the
 
 - The PMOS n-wells of the input latches, clock, decoders, wordline drivers and read latches are tied to the periphery rail rather than to VDD, because these blocks have no VDD pin. They therefore get no reverse body bias while asleep. The header, which is tied to VDD, still sets the periphery's sleep current.
 - The routed sequencer and its 16 clamp gates draw 0.90 uA at ff, 1.32 V, 125 C (model bench, `make model-corners` on the design of commit 98f2d26), against 0.75 uA in the plan's budget. The clamp gates are sg13g2_nor2b_1 cells rather than AND cells, since RD = RDL and not CLAMP is exactly that cell and it leaks a quarter of an sg13g2_and2_2 asleep.
-- Two footer diodes in series set VSSA near 0.53 V at ff and 0.57 V at sf asleep, above the plan's 0.2 to 0.45 V, to cut the array's leakage. The cells keep at least 0.5 V and a retention margin above 130 mV.
+- Two footer diodes in series set VSSA near 0.53 V at ff and 0.57 V at sf asleep, above the plan's 0.2 to 0.45 V, to cut the array's leakage. The cells keep a retention margin above the specification's 60 mV at every corner.
 - PD's setup is 0.45 ns rather than the 0.4 ns of the other inputs, because the gates ahead of two of the sequencer's flip-flops miss 0.4 ns by about 40 ps at the kit's slow Liberty.
 - Supply power rose from 212 uW to about 325 uW once the top netlist carried an estimated wire load on every net (0.2 fF/um) and the power bench wrote every word before its window, and to 335 uW with the routed sequencer's clock tree and buffers. Without them it is 323 uW.
