@@ -129,6 +129,8 @@ The sign-off took 593.7 CPU-minutes and 92.7 minutes in the run of commit c17d53
 
 A machine with 2 cores gives CI's 120 minutes about 240 CPU-minutes. This run's 262.8 CPU-minutes are 23 over that, so on 2 cores `.ci/run` would take at least 131 minutes. The wake benches at 1e-4 (53 CPU-minutes), the macro bench (87) and the retention bench's 150 settles of 100 ms (31) are where the rest would have to come from.
 
+Run times move between runs of one design. The clean-clone run of `.ci/run` of 2026-12-26 at commit 16e5cdf, whose changes from 69b19fd are to documents only, on the same machine with an empty HOME and no other run of this project, took 50.8 minutes (3046 s) and 356.7 CPU-minutes by GNU time of the whole script. Every bench took 27 to 83% more CPU time than in the table above: macro 117.9 CPU-minutes (slowest 26.0 at ss), wake 47.0, retention 39.3, wake_unpowered 25.3, sleep 23.8, setup 22.2, power 13.7, address 12.2, read 10.4, write 9.7, model 4.4, planted faults 5.1, and the sign-off gave the same verdicts. Against 240 CPU-minutes the two runs are 23 and 117 over, and every time-out is still at least twice the slowest run of its bench.
+
 ## Documents
 
 - `doc/datasheet.md`: ports, access rules, timing, power-down sequence, power, the timed model, the sequencer's flow, the planted faults and layout, with the figures by corner.
