@@ -82,7 +82,7 @@ The column slice is 4.42 um by 51.70 um, 228.51 um2 from its LVS check, and is c
 | `make sleep-split` | The sleep bench with every block and group of sequencer cells on its own sensed supply branch, and the current of each group of array devices, on the schematic column, outside CI (`CORNER=ff` for the datasheet's split). |
 | `make pin-capacitance` | Measures every pin's capacitance on the awake macro at tt, ss and ff, on the schematic with the routed sequencer, and prints the pin table, outside CI (about 22 to 24 minutes a corner, `make -j2` runs two at once). |
 
-`.ci/run` installs what the build needs and runs the three parts of `make test` (`make build`, `make unit` and `make signoff`), timing each, and then prints the time of every sign-off bench from its runs' logs (`scripts/run_times.py`). The targets other than `make test` run the schematics through `scripts/run_deck.py`, and the schematic bit cell carries no wire loads now that the drawn slice has taken its place, so their read and write figures are slightly optimistic. The sign-off simulates the extracted slice.
+`.ci/run` installs what the build needs and runs the three parts of `make test` (`make build`, `make unit` and `make signoff`), timing each, prints the open items of `signoff/pending` before the sign-off (and stops if that file is missing), and then prints the time of every sign-off bench from its runs' logs (`scripts/run_times.py`). The targets other than `make test` run the schematics through `scripts/run_deck.py`, and the schematic bit cell carries no wire loads now that the drawn slice has taken its place, so their read and write figures are slightly optimistic. The sign-off simulates the extracted slice.
 
 The build uses the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE and Verilog, Liberty, Magic's device generators), the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD and Yosys (its built-in `read_slang`), ngspice, Magic, netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, GNU time, and the `signoff` command. `scripts/plot_figures.py` and `scripts/plot_layout.py`, which draw the plots in `doc/plots/`, also need matplotlib and the klayout module, and are not part of CI.
 
@@ -125,11 +125,31 @@ Each bench run is one ngspice thread, and `signoff run -j 8` gives every run a c
 
 The benches add up to 242.7 CPU-minutes, and the rest of the sign-off's 259.6, about 17 minutes, is its own extraction, netlisting and copies of the project for the faults. The slowest run, the macro bench at ss, takes 18.8 minutes, and the wall time of 35.9 minutes is set by the order in which the sign-off starts the runs, the rows of the specification first. Every time-out in `signoff/blerf8.toml` is at least twice the slowest run of its bench: the macro bench's 115 minutes, the power bench's 60, the address bench's 50 and the default 30 for the rest.
 
-The sign-off took 593.7 CPU-minutes and 92.7 minutes in the run of commit c17d53a. Two changes took it here, each compared figure by figure before and after in `doc/signoff_time.md`. Every bench except the two wake benches runs at the solver tolerance reltol 1e-3 instead of 1e-4, which about halves each run, and the read latch and header faults are aimed at rows that run once, which cut the faults check from 11.8 minutes in the run of commit aa65512 to 2.4. CI now takes 37.9 minutes on 8 cores, over the specification's aim of 30 minutes and well within CI's 120.
+The sign-off took 593.7 CPU-minutes and 92.7 minutes in the run of commit c17d53a. Two changes took it here, each compared figure by figure before and after in `doc/signoff_time.md`. Every bench except the two wake benches runs at the solver tolerance reltol 1e-3 instead of 1e-4, which about halves each run, and the read latch and header faults are aimed at rows that run once, which cut the faults check from 11.8 minutes in the run of commit aa65512 to 2.4. CI took 37.9 minutes on 8 cores in the run of 69b19fd, and 50.8 and 52.0 minutes in the two later runs below, over the specification's aim of 30 minutes and within CI's 120.
 
 A machine with 2 cores gives CI's 120 minutes about 240 CPU-minutes. This run's 262.8 CPU-minutes are 23 over that, so on 2 cores `.ci/run` would take at least 131 minutes. The wake benches at 1e-4 (53 CPU-minutes), the macro bench (87) and the retention bench's 150 settles of 100 ms (31) are where the rest would have to come from.
 
-Run times move between runs of one design. The clean-clone run of `.ci/run` of 2026-12-26 at commit 16e5cdf, whose changes from 69b19fd are to documents only, on the same machine with an empty HOME and no other run of this project, took 50.8 minutes (3046 s) and 356.7 CPU-minutes by GNU time of the whole script. Every bench took 27 to 83% more CPU time than in the table above: macro 117.9 CPU-minutes (slowest 26.0 at ss), wake 47.0, retention 39.3, wake_unpowered 25.3, sleep 23.8, setup 22.2, power 13.7, address 12.2, read 10.4, write 9.7, model 4.4, planted faults 5.1, and the sign-off gave the same verdicts. Against 240 CPU-minutes the two runs are 23 and 117 over, and every time-out is still at least twice the slowest run of its bench.
+Run times move between runs of one design. Two later clean-clone runs of `.ci/run` of 2026-12-26, on the same design and the same 8-core machine with an empty HOME and no other run of this project, took 36 and 39% more CPU time. Commit 16e5cdf changed documents only from 69b19fd, and commit 0a26239, the last run, also makes `.ci/run` print `signoff/pending`. Both gave `SIGNOFF PASS` on both configurations with every planted fault caught, and the last run's report gives the same fault figures as that of 69b19fd (99 ns, 3.44 uA, 12 failed checks). The figures are from each run's own log, GNU time and `scripts/run_times.py`:
+
+| Part | 69b19fd | 16e5cdf | 0a26239 |
+|---|---|---|---|
+| Whole `.ci/run`, wall time (min) | 37.9 | 50.8 | 52.0 |
+| Whole `.ci/run`, CPU time (min) | 262.8 | 356.7 | 365.3 |
+| `signoff/blerf8.toml`, wall and CPU time (min) | 35.9, 259.6 | 48.5, 352.9 | 49.5, 361.1 |
+| macro bench, all runs and slowest (CPU-min) | 86.6, 18.8 (ss) | 117.9, 26.0 (ss) | 119.0, 26.4 (ss) |
+| wake | 35.8, 7.6 (sf) | 47.0, 9.7 (ss) | 48.0, 10.0 (tt) |
+| retention | 31.0 | 39.3 | 40.8 |
+| wake_unpowered | 17.1 | 25.3 | 25.6 |
+| sleep | 17.4 | 23.8 | 23.5 |
+| setup | 16.2 | 22.2 | 23.5 |
+| power | 9.4 | 13.7 | 13.4 |
+| address | 7.9 | 12.2 | 11.7 |
+| read | 7.7 | 10.4 | 12.0 |
+| write | 6.9 | 9.7 | 10.8 |
+| model | 2.4 | 4.4 | 4.6 |
+| planted faults | 3.5 | 5.1 | 5.4 |
+
+Against 240 CPU-minutes the three runs are 23, 117 and 125 over. Every time-out is still at least twice the slowest run of its bench in the last run: macro 115 against 26.4 minutes, power 60 against 13.4, address 50 against 11.7, and the default 30 against at most 10.0.
 
 ## Documents
 

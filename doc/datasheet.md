@@ -193,7 +193,7 @@ The sleep bench also runs at ff, 1.32 V, -40 C in every sign-off, as a printed r
 
 ## Timed model
 
-`model/blerf8.sv` is a timed SystemVerilog model of the macro for chip simulations, with the same pins. It stores the 16 words and follows the sequencer's equations. It drives RD unknown between the shortest and the longest CLK-to-RD delay of its block simulations, and drives X wherever the access rules leave the macro's result undefined. Its read window encloses the read bench's, with RD loaded with 20 fF and one sg13g2_inv_1 input. In the whole macro, RD settles after RD_MAX_NS, the model's access, at every corner, and later still with a heavier load on RD, so RD_MAX_NS is not a bound on the macro's access. No bench of the project times RD in the whole macro: the macro bench checks the words read, not when they arrive.
+`model/blerf8.sv` is a timed SystemVerilog model of the macro for chip simulations, with the same pins. It stores the 16 words and follows the sequencer's equations. It drives RD unknown between the shortest and the longest CLK-to-RD delay of its block simulations, and drives X wherever the access rules leave the macro's result undefined. Its read window encloses the read bench's, with RD loaded with 20 fF and one sg13g2_inv_1 input. In the whole macro, RD settles after RD_MAX_NS, the model's access, at every corner, and later still with a heavier load on RD, so RD_MAX_NS is not a bound on the macro's access. This comes from a transistor run of the whole macro that is not one of the project's benches, and no bench of the project times RD in the whole macro: the macro bench checks the words read, not when they arrive.
 
 | Case | Model |
 |---|---|

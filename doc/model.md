@@ -1,6 +1,6 @@
 # blerf8 timed model
 
-model/blerf8.sv is a timed SystemVerilog model of the blerf8 register file for chip simulations. It has the macro's pins and holds what the macro holds: 16 words of 16 bits, the power-down sequencer's flip-flops and the read data on RD. Its delays and sleep current are parameters taken per corner from the block simulations of the model bench. Its timing checks use the setup and hold published in the datasheet. Where the access rules leave the macro's result undefined, the model gives X. Its read window, RD_MIN_NS to RD_MAX_NS after CLK, encloses the read bench's, with RD loaded with 20 fF and one sg13g2_inv_1 input, but not the whole macro's: there RD settles after RD_MAX_NS at every corner, and later still with a heavier load on RD, so RD_MAX_NS is not a bound on the macro's access. It is written for Icarus Verilog (`iverilog -g2012`) and uses only plain always blocks with real delays, so it is not synthesisable.
+model/blerf8.sv is a timed SystemVerilog model of the blerf8 register file for chip simulations. It has the macro's pins and holds what the macro holds: 16 words of 16 bits, the power-down sequencer's flip-flops and the read data on RD. Its delays and sleep current are parameters taken per corner from the block simulations of the model bench. Its timing checks use the setup and hold published in the datasheet. Where the access rules leave the macro's result undefined, the model gives X. Its read window, RD_MIN_NS to RD_MAX_NS after CLK, encloses the read bench's, with RD loaded with 20 fF and one sg13g2_inv_1 input, but not the whole macro's: in a transistor run of the whole macro, which is not one of the project's benches, RD settles after RD_MAX_NS at every corner, and later still with a heavier load on RD, so RD_MAX_NS is not a bound on the macro's access. It is written for Icarus Verilog (`iverilog -g2012`) and uses only plain always blocks with real delays, so it is not synthesisable.
 
 ## Compiling it into a chip simulation
 
